@@ -1,0 +1,71 @@
+"""Piaro measurement package: post-processing of the ngspice benches.
+
+Modules
+-------
+tones      coherent tone analysis of one window (fundamental, harmonics, means)
+           and the reading of window files and run plans
+netlist    SPICE parsing and the flattening of the four leaf cells to ngspice node names
+stress     the terminal-pair stress scan of every device instance (DR6)
+nodes      `python3 -m piaro.nodes`: the .save list the decks need for the stress scan
+sweep      `python3 -m piaro.sweep`: post of the pa_sweep bench
+stability  `python3 -m piaro.stability`: post of the pa_sp bench (Mu, S at 4.8 GHz)
+idle       `python3 -m piaro.idle`: post of the pa_idle bench (stress with en low)
+plots      small PNG figures for the datasheet
+
+Every command prints its figures as ``name = number`` lines on stdout, only after
+the whole computation has succeeded; any error ends it with a message on stderr,
+exit status 2 and no figure.
+"""
+
+import os
+import sys
+
+__all__ = ["PiaroError", "run_dir", "print_figures", "cli_main"]
+
+#: Exit status of a command that stopped on an error.
+EXIT_ERROR = 2
+
+
+class PiaroError(Exception):
+    """An input that cannot be measured: a missing file, node, column or an
+    unparsed line. The message names the file and what is wrong."""
+
+
+def run_dir(arg):
+    """The run folder: --dir if given, else $SIGNOFF_DIR if set, else the cwd."""
+    if arg:
+        return arg
+    env = os.environ.get("SIGNOFF_DIR")
+    if env:
+        return env
+    return os.getcwd()
+
+
+def fmt(x):
+    """One figure value as printed: six significant digits."""
+    return f"{x:.6g}"
+
+
+def print_figures(figures, out=None):
+    """Print ``name = number`` lines; every value must be a finite number."""
+    out = out or sys.stdout
+    import math
+    for name, value in figures:
+        if value is None or not math.isfinite(value):
+            raise PiaroError(f"figure {name} is not a finite number ({value})")
+    for name, value in figures:
+        print(f"{name} = {fmt(value)}", file=out)
+
+
+def cli_main(func, argv=None):
+    """Run a command's main body; turn a PiaroError (or a missing file) into a
+    message on stderr and exit status EXIT_ERROR."""
+    try:
+        func(argv)
+    except PiaroError as err:
+        print(f"error: {err}", file=sys.stderr)
+        return EXIT_ERROR
+    except OSError as err:
+        print(f"error: {err}", file=sys.stderr)
+        return EXIT_ERROR
+    return 0

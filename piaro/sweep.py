@@ -1,0 +1,224 @@
+"""`python3 -m piaro.sweep`: post of the pa_sweep bench.
+
+Reads `sweep_plan.txt` and its window files in the run folder and prints
+
+    op1db_dbm, pin_op1db_dbm, gain_lin_db, pae_op1db_pct,
+    hd2_op1db_dbc, hd3_op1db_dbc, vlv_max_v, vhv_max_v
+
+as `name = number` lines, after one `scan:` line per leaf-cell device (DR6).
+
+Per step (one coherent window of rfout, isup, iref and the saved nodes):
+    Pin   = the available power of the 50 ohm source (from the plan)
+    Pout  = |V1(rfout)|^2 / (2 r0)                         (fundamental into the load)
+    Gain  = Pout - Pin                                     (dB)
+    PDC   = vdd * (mean(isup) + mean(iref))                (same window)
+    PAE   = (Pout - Pin) / PDC                             (W/W, printed in %)
+    HDh   = 20 log10(|Vh| / |V1|)                          (dBc, h = 2, 3)
+
+The steps of both passes are sorted by Pin; where the coarse and the fine pass
+hold the same Pin (within 1e-6 dB), the fine pass's step is used and the coarse
+one dropped (two windows with the same Pin in one pass are an error). The
+small-signal gain is the gain of the lowest-Pin step. Compression is the first
+downward crossing of gain_lin - 1 dB: with j the first step whose gain is at or
+below it, t = (G[j-1] - target) / (G[j-1] - G[j]) and Pin, Pout and PAE are
+interpolated linearly (in dBm, dBm and %) between steps j-1 and j by t. HD2,
+HD3 and the stress are those of the first step with Pin >= pin_op1db.
+Every window must be coherent (see piaro.tones) and hold the columns rfout,
+isup, iref, any `column =` name of the plan and every `node =` column; a
+device terminal on a node that no `node =` line names is an error. The table
+and the CSV are written before the compression search, so they are there for a
+run that does not compress; no figure is printed after any error.
+
+    python3 -m piaro.sweep [--dir DIR] [--root DIR] [--top FILE] [--inst xdut]
+                           [--plan sweep_plan.txt] [--table] [--csv FILE]
+                           [--png FILE --label schematic --run NAME]
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+from . import PiaroError, cli_main, print_figures, run_dir
+from .netlist import design_devices
+from .stress import check_nodes, lv_hv_max, scan, window_voltage
+from .tones import (check_coherent, dbm_to_w, harmonics, hd_dbc, power_dbm,
+                    read_plan, read_window)
+
+PASSES = ("coarse", "fine")
+#: Two Pin values closer than this are the same step.
+PIN_TOL_DB = 1e-6
+NAMED = ("rfout", "isup", "iref")
+
+
+class Step:
+    """The figures of one window."""
+
+    def __init__(self, pw, win, pout_dbm, hd2, hd3, isup, iref, vdd):
+        self.pass_name = pw.pass_name
+        self.k = pw.k
+        self.pin_dbm = pw.pin_dbm
+        self.file = pw.file
+        self.win = win
+        self.pout_dbm = pout_dbm
+        self.gain_db = pout_dbm - pw.pin_dbm
+        self.hd2_dbc = hd2
+        self.hd3_dbc = hd3
+        self.isup_a = isup
+        self.iref_a = iref
+        self.pdc_w = vdd * (isup + iref)
+        if not self.pdc_w > 0:
+            raise PiaroError(f"{win.path}: DC power {self.pdc_w:.6g} W is not positive "
+                             f"(mean isup {isup:.6g} A, mean iref {iref:.6g} A)")
+        self.pae_pct = 100.0 * (dbm_to_w(pout_dbm) - dbm_to_w(pw.pin_dbm)) / self.pdc_w
+        self.used = True
+
+
+def analyse(plan, pw, run):
+    """Read one window of the plan and measure it."""
+    win = read_window(os.path.join(run, pw.file))
+    check_coherent(win, plan.f0_hz, plan.cycles, plan.samples)
+    for name in list(NAMED) + plan.columns:
+        win.column(name)
+    for col, node in plan.nodes:
+        win.column(col, f"column {col} (node {node})")
+    a = harmonics(win.column("rfout"), plan.cycles, 3)
+    pout = power_dbm(a[1], plan.r0_ohm)
+    return Step(pw, win, pout, hd_dbc(a[2], a[1]), hd_dbc(a[3], a[1]),
+                float(np.mean(win.column("isup"))), float(np.mean(win.column("iref"))),
+                plan.vdd_v)
+
+
+def order(steps):
+    """All steps sorted by Pin (coarse before fine at equal Pin); marks the
+    coarse duplicates of a fine Pin as unused. Returns (all, used)."""
+    steps = sorted(steps, key=lambda s: (s.pin_dbm, PASSES.index(s.pass_name)))
+    for i, s in enumerate(steps):
+        for o in steps[i + 1:]:
+            if o.pin_dbm - s.pin_dbm > PIN_TOL_DB:
+                break
+            if o.pass_name == s.pass_name:
+                raise PiaroError(
+                    f"two {s.pass_name} windows at Pin {s.pin_dbm:g} dBm "
+                    f"({s.file}, {o.file})")
+            s.used = False  # coarse step superseded by the fine one at this Pin
+    return steps, [s for s in steps if s.used]
+
+
+class Compression:
+    def __init__(self, used):
+        if len(used) < 2:
+            raise PiaroError(f"{len(used)} step(s): a compression point needs at least two")
+        self.gain_lin_db = used[0].gain_db
+        target = self.gain_lin_db - 1.0
+        j = next((i for i, s in enumerate(used) if s.gain_db <= target), None)
+        if j is None:
+            hi = used[-1]
+            raise PiaroError(
+                f"no step compresses by 1 dB: small-signal gain {self.gain_lin_db:.3f} dB "
+                f"at Pin {used[0].pin_dbm:g} dBm, gain {hi.gain_db:.3f} dB at the "
+                f"highest Pin {hi.pin_dbm:g} dBm (least gain "
+                f"{min(s.gain_db for s in used):.3f} dB)")
+        a, b = used[j - 1], used[j]
+        t = (a.gain_db - target) / (a.gain_db - b.gain_db)
+        self.t = t
+        self.below, self.above = a, b
+        self.pin_dbm = a.pin_dbm + t * (b.pin_dbm - a.pin_dbm)
+        self.pout_dbm = a.pout_dbm + t * (b.pout_dbm - a.pout_dbm)
+        self.pae_pct = a.pae_pct + t * (b.pae_pct - a.pae_pct)
+        self.step = next(s for s in used if s.pin_dbm >= self.pin_dbm - 1e-9)
+
+
+def table(steps):
+    head = (f"{'pass':<6} {'k':>3} {'Pin/dBm':>8} {'Pout/dBm':>9} {'gain/dB':>8} "
+            f"{'PAE/%':>7} {'HD2/dBc':>8} {'HD3/dBc':>8} {'Isup/mA':>8}  used")
+    rows = [head]
+    for s in steps:
+        rows.append(f"{s.pass_name:<6} {s.k:>3} {s.pin_dbm:8.2f} {s.pout_dbm:9.3f} "
+                    f"{s.gain_db:8.3f} {s.pae_pct:7.2f} {s.hd2_dbc:8.2f} {s.hd3_dbc:8.2f} "
+                    f"{1e3 * s.isup_a:8.3f}  {'yes' if s.used else 'no (fine wins)'}")
+    return "\n".join(rows)
+
+
+def write_csv(steps, path, run):
+    with open(path, "w", encoding="utf-8") as fh:
+        fh.write(f"# generated by python3 -m piaro.sweep --csv from {run}\n")
+        fh.write("pass,k,pin_dbm,pout_dbm,gain_db,pae_pct,hd2_dbc,hd3_dbc,"
+                 "isup_ma,iref_ma,pdc_mw,used\n")
+        for s in steps:
+            fh.write(f"{s.pass_name},{s.k},{s.pin_dbm:.4f},{s.pout_dbm:.4f},"
+                     f"{s.gain_db:.4f},{s.pae_pct:.4f},{s.hd2_dbc:.3f},{s.hd3_dbc:.3f},"
+                     f"{1e3 * s.isup_a:.5f},{1e3 * s.iref_a:.5f},{1e3 * s.pdc_w:.4f},"
+                     f"{int(s.used)}\n")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m piaro.sweep", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--dir", default=None, help="run folder (default $SIGNOFF_DIR, else cwd)")
+    ap.add_argument("--root", default=None, help="project root for the netlists (default cwd)")
+    ap.add_argument("--top", default="spice/piaro.spice", help="top-level netlist")
+    ap.add_argument("--inst", default="xdut", help="instance name of the top in the bench")
+    ap.add_argument("--plan", default="sweep_plan.txt", help="plan file in the run folder")
+    ap.add_argument("--table", action="store_true", help="print a table of every step")
+    ap.add_argument("--csv", default=None, help="write the step table as CSV to FILE")
+    ap.add_argument("--png", default=None, help="draw Pout, gain and PAE against Pin")
+    ap.add_argument("--label", default="schematic", help="schematic, extracted or model")
+    ap.add_argument("--run", default=None, help="run name for the plot title")
+    ap.add_argument("--drop", action="append", default=[], metavar="NAME=NODEA,NODEB",
+                    help="also print NAME = mean(V(NODEA) - V(NODEB)) over the window at "
+                         "compression (saved nodes of the plan; e.g. the DC drop across a coil)")
+    args = ap.parse_args(argv)
+    drops = []
+    for d in args.drop:
+        name, sep, nodes = d.partition("=")
+        pair = nodes.split(",")
+        if not sep or not name or len(pair) != 2 or not all(pair):
+            raise PiaroError(f"--drop {d!r}: expected NAME=NODEA,NODEB")
+        drops.append((name, pair[0], pair[1]))
+
+    run = run_dir(args.dir)
+    root = args.root or os.getcwd()
+    plan = read_plan(os.path.join(run, args.plan), PASSES)
+    for key in ("f0_hz", "cycles", "samples", "vdd_v", "r0_ohm"):
+        getattr(plan, key)
+    devices = design_devices(root, args.top, args.inst)
+    check_nodes(devices, [n for _, n in plan.nodes], plan.path)
+
+    steps = [analyse(plan, pw, run) for pw in plan.windows]
+    steps, used = order(steps)
+    if args.table:
+        print(table(steps))
+    if args.csv:
+        write_csv(steps, args.csv, run)
+
+    comp = Compression(used)
+    results = scan(devices, window_voltage(plan, comp.step.win))
+    vlv, vhv = lv_hv_max(results)
+    figures = [("op1db_dbm", comp.pout_dbm), ("pin_op1db_dbm", comp.pin_dbm),
+               ("gain_lin_db", comp.gain_lin_db), ("pae_op1db_pct", comp.pae_pct),
+               ("hd2_op1db_dbc", comp.step.hd2_dbc), ("hd3_op1db_dbc", comp.step.hd3_dbc),
+               ("vlv_max_v", vlv), ("vhv_max_v", vhv)]
+    if drops:
+        volts = window_voltage(plan, comp.step.win)
+        for name, a, b in drops:
+            figures.append((name, float(np.mean(volts(a) - volts(b)))))
+    for name, v in figures:
+        if not math.isfinite(v):
+            raise PiaroError(f"figure {name} is not a finite number ({v})")
+    if args.png:
+        from .plots import sweep_png
+        sweep_png(used, comp, args.png, args.label, args.run or os.path.basename(
+            os.path.abspath(run)))
+    s = comp.step
+    print(f"compression: between Pin {comp.below.pin_dbm:g} and {comp.above.pin_dbm:g} dBm; "
+          f"harmonics and stress at step {s.pass_name} {s.k} (Pin {s.pin_dbm:g} dBm, {s.file})")
+    for r in results:
+        print(r.line())
+    print_figures(figures)
+
+
+if __name__ == "__main__":
+    sys.exit(cli_main(main))

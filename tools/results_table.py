@@ -1,0 +1,46 @@
+#!/usr/bin/env python3
+"""Print the README's table of results, one row of the specification a line and one column a
+corner, from a sign-off run's values (build/signoff/piaro/spec/values.csv by default).
+
+    python3 tools/results_table.py [VALUES_CSV]
+
+The mismatch row is given as its least..greatest over the samples."""
+import csv
+import sys
+from collections import OrderedDict
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+ROWS = OrderedDict([
+    ("op1db", "OP1dB, dBm (>= 13)"), ("pae", "PAE at OP1dB, % (>= 18)"),
+    ("gain", "gain S21, dB (>= 16)"), ("hd2", "HD2 at OP1dB, dBc (<= -30)"),
+    ("stress_lv", "lv stress, V (<= 1.5)"), ("stress_hv", "hv stress, V (<= 3.6)"),
+    ("mu", "least Mu 0.5-15 GHz (>= 1)"), ("iq_ps", "PS Iq, mA (25.5-34.5)"),
+    ("iq_ps_mismatch", "PS Iq, 30 mismatch samples, mA (25.5-34.5)"),
+    ("pdc_quiescent", "quiescent power, mW (<= 110, tt)"),
+    ("s11", "S11, dB (<= -10, stretch)"), ("bias_pm", "bias loop PM, deg (>= 45, own row)"),
+])
+
+
+def main(path="build/signoff/piaro/spec/values.csv"):
+    vals = {}
+    with open(path, newline="", encoding="utf-8") as fh:
+        for r in csv.DictReader(fh):
+            vals.setdefault(r["row"], []).append((r["where"], float(r["value"])))
+    print("| row | " + " | ".join(CORNERS) + " |")
+    print("|---|" + "---|" * len(CORNERS))
+    for row, label in ROWS.items():
+        got = vals.get(row, [])
+        cells = []
+        for c in CORNERS:
+            v = [x for w, x in got if w == c or w.startswith(c + " sample")]
+            if not v:
+                cells.append("")
+            elif len(v) == 1:
+                cells.append(f"{v[0]:.4g}")
+            else:
+                cells.append(f"{min(v):.4g}..{max(v):.4g}")
+        print(f"| {label} | " + " | ".join(cells) + " |")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])

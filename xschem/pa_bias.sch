@@ -1,0 +1,506 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {pa_bias: replica bias of Piaro's two cascode stages (reference mirror with trim, replica loop, Rb/Cb feeds, enable)} -700 -1200 0 0 0.35 0.35 {}
+T {Ports in .subckt order (sim_pinnumber): vdd vss iref en t2 t1 t0 rg rd vg_drv vg_ps} -700 -1160 0 0 0.25 0.25 {}
+T {All devices are sg13_hv: each touches vdd, en, a trim bit or an en-derived node, or spans more than 1.5 V with en low (DR6).} -700 -1130 0 0 0.25 0.25 {}
+T {Loop: rg -> replica CS (pa_power) -> rd -> MPC (folded CG) -> rg. MPM sources 26 x I(MPD) = 2.6 mA into rd, MNF sinks 0.1 mA at rg: the replica carries 2.5 mA.} -700 -1100 0 0 0.25 0.25 {}
+T {Dominant pole at rg (CBPS + CBDRV, 10 pF); rd is low-impedance (1/gm of MPC). PM 80 deg, UGF 68-109 MHz over the five corners (benches/bias_loop.sp).} -700 -1070 0 0 0.25 0.25 {}
+C {iopin.sym} -660 -1000 0 0 {name=p1 lab=vdd sim_pinnumber=1}
+C {iopin.sym} -660 -970 0 0 {name=p2 lab=vss sim_pinnumber=2}
+C {iopin.sym} -660 -940 0 0 {name=p3 lab=iref sim_pinnumber=3}
+C {iopin.sym} -660 -910 0 0 {name=p4 lab=en sim_pinnumber=4}
+C {iopin.sym} -660 -880 0 0 {name=p5 lab=t2 sim_pinnumber=5}
+C {iopin.sym} -660 -850 0 0 {name=p6 lab=t1 sim_pinnumber=6}
+C {iopin.sym} -660 -820 0 0 {name=p7 lab=t0 sim_pinnumber=7}
+C {iopin.sym} -660 -790 0 0 {name=p8 lab=rg sim_pinnumber=8}
+C {iopin.sym} -660 -760 0 0 {name=p9 lab=rd sim_pinnumber=9}
+C {iopin.sym} -660 -730 0 0 {name=p10 lab=vg_drv sim_pinnumber=10}
+C {iopin.sym} -660 -700 0 0 {name=p11 lab=vg_ps sim_pinnumber=11}
+T {Enable inverter} -700 -620 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -500 -500 0 0 {name=MPI
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N -480 -530 -480 -560 {lab=vdd}
+C {lab_pin.sym} -480 -560 0 1 {name=l1 sig_type=std_logic lab=vdd}
+N -480 -470 -480 -440 {lab=enb}
+C {lab_pin.sym} -480 -440 0 1 {name=l2 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -520 -500 0 0 {name=l3 sig_type=std_logic lab=en}
+N -480 -500 -380 -500 {lab=vdd}
+C {lab_pin.sym} -380 -500 0 1 {name=l4 sig_type=std_logic lab=vdd}
+T {en inverter; drives only switch gates (40 fF):
+minimum hv sizes, no static current at CMOS levels} -300 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -500 -330 0 0 {name=MNI
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N -480 -360 -480 -390 {lab=enb}
+C {lab_pin.sym} -480 -390 0 1 {name=l5 sig_type=std_logic lab=enb}
+N -480 -300 -480 -270 {lab=vss}
+C {lab_pin.sym} -480 -270 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -520 -330 0 0 {name=l7 sig_type=std_logic lab=en}
+N -480 -330 -380 -330 {lab=vss}
+C {lab_pin.sym} -380 -330 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {} -300 -370 0 0 0.2 0.2 {}
+T {Reference: self-cascoded hv nmos diode, 20 units of 2u/2u (5 uA each)} 100 -620 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -500 0 0 {name=MN0C
+l=1u
+w=80u
+ng=20
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 220 -530 220 -560 {lab=iref}
+C {lab_pin.sym} 220 -560 0 1 {name=l9 sig_type=std_logic lab=iref}
+N 220 -470 220 -440 {lab=x0}
+C {lab_pin.sym} 220 -440 0 1 {name=l10 sig_type=std_logic lab=x0}
+C {lab_pin.sym} 180 -500 0 0 {name=l11 sig_type=std_logic lab=iref}
+N 220 -500 320 -500 {lab=vss}
+C {lab_pin.sym} 320 -500 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {top of the self-cascode: wide, weak inversion,
+so MN0 sits at Vds = x0 = 0.14-0.19 V; L = 1u
+keeps its DIBL (x0 against the legs') small} 400 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -330 0 0 {name=MN0
+l=2u
+w=40u
+ng=20
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 220 -360 220 -390 {lab=x0}
+C {lab_pin.sym} 220 -390 0 1 {name=l13 sig_type=std_logic lab=x0}
+N 220 -300 220 -270 {lab=vss}
+C {lab_pin.sym} 220 -270 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 -330 0 0 {name=l15 sig_type=std_logic lab=iref}
+N 220 -330 320 -330 {lab=vss}
+C {lab_pin.sym} 320 -330 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {reference, 100 uA: long L and 80 um2 for
+0.3 % sigma; iref pin at 0.88-1.03 V} 400 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -160 0 0 {name=MSREF
+l=0.45u
+w=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 220 -190 220 -220 {lab=iref}
+C {lab_pin.sym} 220 -220 0 1 {name=l17 sig_type=std_logic lab=iref}
+N 220 -130 220 -100 {lab=vss}
+C {lab_pin.sym} 220 -100 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 -160 0 0 {name=l19 sig_type=std_logic lab=enb}
+N 220 -160 320 -160 {lab=vss}
+C {lab_pin.sym} 320 -160 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {en low shorts the reference node: iref keeps
+a path (14-37 mV at 100 uA), every leg is off} 400 -200 0 0 0.2 0.2 {}
+T {Trimmed legs into vc: 16 units fixed + 4/2/1 switched = 20 units (100 uA) at mid-code 100; one unit = 5.2 % of Iq} 900 -820 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -700 0 0 {name=MSFIX
+l=0.45u
+w=16u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 1020 -730 1020 -760 {lab=vc}
+C {lab_pin.sym} 1020 -760 0 1 {name=l21 sig_type=std_logic lab=vc}
+N 1020 -670 1020 -640 {lab=yfix}
+C {lab_pin.sym} 1020 -640 0 1 {name=l22 sig_type=std_logic lab=yfix}
+C {lab_pin.sym} 980 -700 0 0 {name=l23 sig_type=std_logic lab=en}
+N 1020 -700 1120 -700 {lab=vss}
+C {lab_pin.sym} 1120 -700 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {switch above the cascode, 1u per unit;
+gate en} 1200 -740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -500 0 0 {name=MNFIXC
+l=1u
+w=64u
+ng=16
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 1020 -530 1020 -560 {lab=yfix}
+C {lab_pin.sym} 1020 -560 0 1 {name=l25 sig_type=std_logic lab=yfix}
+N 1020 -470 1020 -440 {lab=nfix}
+C {lab_pin.sym} 1020 -440 0 1 {name=l26 sig_type=std_logic lab=nfix}
+C {lab_pin.sym} 980 -500 0 0 {name=l27 sig_type=std_logic lab=iref}
+N 1020 -500 1120 -500 {lab=vss}
+C {lab_pin.sym} 1120 -500 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {top, same density as MN0C:
+leg Vds = x0, switch drop absorbed} 1200 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -330 0 0 {name=MNFIX
+l=2u
+w=32u
+ng=16
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 1020 -360 1020 -390 {lab=nfix}
+C {lab_pin.sym} 1020 -390 0 1 {name=l29 sig_type=std_logic lab=nfix}
+N 1020 -300 1020 -270 {lab=vss}
+C {lab_pin.sym} 1020 -270 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 -330 0 0 {name=l31 sig_type=std_logic lab=iref}
+N 1020 -330 1120 -330 {lab=vss}
+C {lab_pin.sym} 1120 -330 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {fixed leg, 16 units (80 uA); its switch on en
+equals the trim switches' drop per unit} 1200 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 -700 0 0 {name=MST2
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 1580 -730 1580 -760 {lab=vc}
+C {lab_pin.sym} 1580 -760 0 1 {name=l33 sig_type=std_logic lab=vc}
+N 1580 -670 1580 -640 {lab=yt2}
+C {lab_pin.sym} 1580 -640 0 1 {name=l34 sig_type=std_logic lab=yt2}
+C {lab_pin.sym} 1540 -700 0 0 {name=l35 sig_type=std_logic lab=t2}
+N 1580 -700 1680 -700 {lab=vss}
+C {lab_pin.sym} 1680 -700 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {switch above the cascode, 1u per unit;
+gate t2 (CMOS level, hence hv)} 1760 -740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 -500 0 0 {name=MNT2C
+l=1u
+w=16u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 1580 -530 1580 -560 {lab=yt2}
+C {lab_pin.sym} 1580 -560 0 1 {name=l37 sig_type=std_logic lab=yt2}
+N 1580 -470 1580 -440 {lab=nt2}
+C {lab_pin.sym} 1580 -440 0 1 {name=l38 sig_type=std_logic lab=nt2}
+C {lab_pin.sym} 1540 -500 0 0 {name=l39 sig_type=std_logic lab=iref}
+N 1580 -500 1680 -500 {lab=vss}
+C {lab_pin.sym} 1680 -500 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {top, same density as MN0C:
+leg Vds = x0, switch drop absorbed} 1760 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 -330 0 0 {name=MNT2
+l=2u
+w=8u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 1580 -360 1580 -390 {lab=nt2}
+C {lab_pin.sym} 1580 -390 0 1 {name=l41 sig_type=std_logic lab=nt2}
+N 1580 -300 1580 -270 {lab=vss}
+C {lab_pin.sym} 1580 -270 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1540 -330 0 0 {name=l43 sig_type=std_logic lab=iref}
+N 1580 -330 1680 -330 {lab=vss}
+C {lab_pin.sym} 1680 -330 0 1 {name=l44 sig_type=std_logic lab=vss}
+T {t2: 4 units (20 uA), 4 steps of Iq} 1760 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2120 -700 0 0 {name=MST1
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 2140 -730 2140 -760 {lab=vc}
+C {lab_pin.sym} 2140 -760 0 1 {name=l45 sig_type=std_logic lab=vc}
+N 2140 -670 2140 -640 {lab=yt1}
+C {lab_pin.sym} 2140 -640 0 1 {name=l46 sig_type=std_logic lab=yt1}
+C {lab_pin.sym} 2100 -700 0 0 {name=l47 sig_type=std_logic lab=t1}
+N 2140 -700 2240 -700 {lab=vss}
+C {lab_pin.sym} 2240 -700 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {switch above the cascode, 1u per unit;
+gate t1 (CMOS level, hence hv)} 2320 -740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2120 -500 0 0 {name=MNT1C
+l=1u
+w=8u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 2140 -530 2140 -560 {lab=yt1}
+C {lab_pin.sym} 2140 -560 0 1 {name=l49 sig_type=std_logic lab=yt1}
+N 2140 -470 2140 -440 {lab=nt1}
+C {lab_pin.sym} 2140 -440 0 1 {name=l50 sig_type=std_logic lab=nt1}
+C {lab_pin.sym} 2100 -500 0 0 {name=l51 sig_type=std_logic lab=iref}
+N 2140 -500 2240 -500 {lab=vss}
+C {lab_pin.sym} 2240 -500 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {top, same density as MN0C:
+leg Vds = x0, switch drop absorbed} 2320 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2120 -330 0 0 {name=MNT1
+l=2u
+w=4u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 2140 -360 2140 -390 {lab=nt1}
+C {lab_pin.sym} 2140 -390 0 1 {name=l53 sig_type=std_logic lab=nt1}
+N 2140 -300 2140 -270 {lab=vss}
+C {lab_pin.sym} 2140 -270 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 -330 0 0 {name=l55 sig_type=std_logic lab=iref}
+N 2140 -330 2240 -330 {lab=vss}
+C {lab_pin.sym} 2240 -330 0 1 {name=l56 sig_type=std_logic lab=vss}
+T {t1: 2 units (10 uA)} 2320 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2680 -700 0 0 {name=MST0
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 2700 -730 2700 -760 {lab=vc}
+C {lab_pin.sym} 2700 -760 0 1 {name=l57 sig_type=std_logic lab=vc}
+N 2700 -670 2700 -640 {lab=yt0}
+C {lab_pin.sym} 2700 -640 0 1 {name=l58 sig_type=std_logic lab=yt0}
+C {lab_pin.sym} 2660 -700 0 0 {name=l59 sig_type=std_logic lab=t0}
+N 2700 -700 2800 -700 {lab=vss}
+C {lab_pin.sym} 2800 -700 0 1 {name=l60 sig_type=std_logic lab=vss}
+T {switch above the cascode, 1u per unit;
+gate t0 (CMOS level, hence hv)} 2880 -740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2680 -500 0 0 {name=MNT0C
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 2700 -530 2700 -560 {lab=yt0}
+C {lab_pin.sym} 2700 -560 0 1 {name=l61 sig_type=std_logic lab=yt0}
+N 2700 -470 2700 -440 {lab=nt0}
+C {lab_pin.sym} 2700 -440 0 1 {name=l62 sig_type=std_logic lab=nt0}
+C {lab_pin.sym} 2660 -500 0 0 {name=l63 sig_type=std_logic lab=iref}
+N 2700 -500 2800 -500 {lab=vss}
+C {lab_pin.sym} 2800 -500 0 1 {name=l64 sig_type=std_logic lab=vss}
+T {top, same density as MN0C:
+leg Vds = x0, switch drop absorbed} 2880 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2680 -330 0 0 {name=MNT0
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 2700 -360 2700 -390 {lab=nt0}
+C {lab_pin.sym} 2700 -390 0 1 {name=l65 sig_type=std_logic lab=nt0}
+N 2700 -300 2700 -270 {lab=vss}
+C {lab_pin.sym} 2700 -270 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2660 -330 0 0 {name=l67 sig_type=std_logic lab=iref}
+N 2700 -330 2800 -330 {lab=vss}
+C {lab_pin.sym} 2800 -330 0 1 {name=l68 sig_type=std_logic lab=vss}
+T {t0: 1 unit (5 uA), one step of Iq} 2880 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 -500 0 0 {name=MNFC
+l=1u
+w=80u
+ng=20
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 3320 -530 3320 -560 {lab=rg}
+C {lab_pin.sym} 3320 -560 0 1 {name=l69 sig_type=std_logic lab=rg}
+N 3320 -470 3320 -440 {lab=xf}
+C {lab_pin.sym} 3320 -440 0 1 {name=l70 sig_type=std_logic lab=xf}
+C {lab_pin.sym} 3280 -500 0 0 {name=l71 sig_type=std_logic lab=iref}
+N 3320 -500 3420 -500 {lab=vss}
+C {lab_pin.sym} 3420 -500 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {fold sink top, as MN0C} 3500 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 -330 0 0 {name=MNF
+l=2u
+w=40u
+ng=20
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 3320 -360 3320 -390 {lab=xf}
+C {lab_pin.sym} 3320 -390 0 1 {name=l73 sig_type=std_logic lab=xf}
+N 3320 -300 3320 -270 {lab=vss}
+C {lab_pin.sym} 3320 -270 0 1 {name=l74 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3280 -330 0 0 {name=l75 sig_type=std_logic lab=iref}
+N 3320 -330 3420 -330 {lab=vss}
+C {lab_pin.sym} 3420 -330 0 1 {name=l76 sig_type=std_logic lab=vss}
+T {fold sink, 20 units = 100 uA at rg, untrimmed;
+its error weighs 4 % in the replica current} 3500 -370 0 0 0.2 0.2 {}
+T {PMOS self-cascode mirror (all gates on vc) and the folded loop} -700 20 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -500 150 0 0 {name=MPD
+l=1u
+w=30u
+ng=6
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N -480 120 -480 90 {lab=vdd}
+C {lab_pin.sym} -480 90 0 1 {name=l77 sig_type=std_logic lab=vdd}
+N -480 180 -480 210 {lab=pa}
+C {lab_pin.sym} -480 210 0 1 {name=l78 sig_type=std_logic lab=pa}
+C {lab_pin.sym} -520 150 0 0 {name=l79 sig_type=std_logic lab=vc}
+N -480 150 -380 150 {lab=vdd}
+C {lab_pin.sym} -380 150 0 1 {name=l80 sig_type=std_logic lab=vdd}
+T {mirror reference, 100 uA (trimmed): L = 1u,
+30 um2 for 0.4 % sigma against MPM} -300 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -500 330 0 0 {name=MPB
+l=0.45u
+w=100u
+ng=10
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N -480 300 -480 270 {lab=pa}
+C {lab_pin.sym} -480 270 0 1 {name=l81 sig_type=std_logic lab=pa}
+N -480 360 -480 390 {lab=vc}
+C {lab_pin.sym} -480 390 0 1 {name=l82 sig_type=std_logic lab=vc}
+C {lab_pin.sym} -520 330 0 0 {name=l83 sig_type=std_logic lab=vc}
+N -480 330 -380 330 {lab=pa}
+C {lab_pin.sym} -380 330 0 1 {name=l84 sig_type=std_logic lab=pa}
+T {self-cascode top, bulk on its source, weak
+inversion: Vsd(MPD) = Vsg(MPD) - Vsg(MPB)
+= 0.32-0.42 V (saturated by 30-55 mV), and
+vc = vdd - Vsg(MPD) >= 0.51 V leaves the
+nmos legs their headroom at 1.7 V} -300 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 150 0 0 {name=MPM
+l=1u
+w=780u
+ng=156
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 220 120 220 90 {lab=vdd}
+C {lab_pin.sym} 220 90 0 1 {name=l85 sig_type=std_logic lab=vdd}
+N 220 180 220 210 {lab=rd}
+C {lab_pin.sym} 220 210 0 1 {name=l86 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 180 150 0 0 {name=l87 sig_type=std_logic lab=vc}
+N 220 150 320 150 {lab=vdd}
+C {lab_pin.sym} 320 150 0 1 {name=l88 sig_type=std_logic lab=vdd}
+T {26 x MPD: 2.6 mA into rd = 2.5 mA replica
++ 0.1 mA fold; Vsd = Vsd(MPD) since rd = pa} 400 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 330 0 0 {name=MPC
+l=0.45u
+w=100u
+ng=10
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 220 300 220 270 {lab=rd}
+C {lab_pin.sym} 220 270 0 1 {name=l89 sig_type=std_logic lab=rd}
+N 220 360 220 390 {lab=rg}
+C {lab_pin.sym} 220 390 0 1 {name=l90 sig_type=std_logic lab=rg}
+C {lab_pin.sym} 180 330 0 0 {name=l91 sig_type=std_logic lab=vc}
+N 220 330 320 330 {lab=rd}
+C {lab_pin.sym} 320 330 0 1 {name=l92 sig_type=std_logic lab=rd}
+T {folded CG, bulk on its source: same density
+as MPB, so rd = pa within 5 mV (Vsd of MPM
+= Vsd of MPD); rd low-Z (1/gm), rg the one
+high-Z node; rd = vdd - 0.32..0.42 V puts the
+replica CS drain within 10 mV of M3's} 400 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 150 0 0 {name=MPOFF
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 920 120 920 90 {lab=vdd}
+C {lab_pin.sym} 920 90 0 1 {name=l93 sig_type=std_logic lab=vdd}
+N 920 180 920 210 {lab=vc}
+C {lab_pin.sym} 920 210 0 1 {name=l94 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 880 150 0 0 {name=l95 sig_type=std_logic lab=en}
+N 920 150 1020 150 {lab=vdd}
+C {lab_pin.sym} 1020 150 0 1 {name=l96 sig_type=std_logic lab=vdd}
+T {en low: vc to vdd, the pmos mirror off} 1100 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 400 0 0 {name=MSRD
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 920 370 920 340 {lab=rd}
+C {lab_pin.sym} 920 340 0 1 {name=l97 sig_type=std_logic lab=rd}
+N 920 430 920 460 {lab=vss}
+C {lab_pin.sym} 920 460 0 1 {name=l98 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 400 0 0 {name=l99 sig_type=std_logic lab=enb}
+N 920 400 1020 400 {lab=vss}
+C {lab_pin.sym} 1020 400 0 1 {name=l100 sig_type=std_logic lab=vss}
+T {en low: rd to vss (no floating node)} 1100 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 400 0 0 {name=MSRG
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 1520 370 1520 340 {lab=rg}
+C {lab_pin.sym} 1520 340 0 1 {name=l101 sig_type=std_logic lab=rg}
+N 1520 430 1520 460 {lab=vss}
+C {lab_pin.sym} 1520 460 0 1 {name=l102 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1480 400 0 0 {name=l103 sig_type=std_logic lab=enb}
+N 1520 400 1620 400 {lab=vss}
+C {lab_pin.sym} 1620 400 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {en low: rg to vss, and vg_ps, vg_drv through
+Rb (10 pF in about 10 ns)} 1700 360 0 0 0.2 0.2 {}
+T {Gate feeds: Cb at rg (before Rb), Rb to each CS gate} 1450 20 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 160 0 0 {name=CBPS model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 130 0 1 {name=l105 sig_type=std_logic lab=rg}
+C {lab_pin.sym} 1500 190 0 1 {name=l106 sig_type=std_logic lab=vss}
+T {Cb 5 pF: with CBDRV the loop's dominant pole;
+at 4.8 GHz 3.3 ohm against Rb's 2 k: the RF
+at a gate reaches rg 55 dB down} 1470 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 160 0 0 {name=CBDRV model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 130 0 1 {name=l107 sig_type=std_logic lab=rg}
+C {lab_pin.sym} 2100 190 0 1 {name=l108 sig_type=std_logic lab=vss}
+T {Cb 5 pF, beside RBDRV} 2070 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2700 160 0 0 {name=RBPS
+w=1u
+l=7.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2700 130 0 1 {name=l109 sig_type=std_logic lab=rg}
+C {lab_pin.sym} 2700 190 0 1 {name=l110 sig_type=std_logic lab=vg_ps}
+T {Rb 2.0 k to M3's gate: far above the gate's
+RF impedance; Rb x (1.5 pF gate + coupling)
+<= 20 ns for up to 10 pF at the gate (DR12)} 2670 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3300 160 0 0 {name=RBDRV
+w=1u
+l=7.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 3300 130 0 1 {name=l111 sig_type=std_logic lab=rg}
+C {lab_pin.sym} 3300 190 0 1 {name=l112 sig_type=std_logic lab=vg_drv}
+T {Rb 2.0 k to M1's gate (0.5 pF + match_in);
+no cap on the gate side of either Rb} 3270 220 0 0 0.2 0.2 {}
