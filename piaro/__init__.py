@@ -20,7 +20,7 @@ exit status 2 and no figure.
 import os
 import sys
 
-__all__ = ["PiaroError", "run_dir", "print_figures", "cli_main"]
+__all__ = ["PiaroError", "run_dir", "print_figures", "cli_main", "design_arguments"]
 
 #: Exit status of a command that stopped on an error.
 EXIT_ERROR = 2
@@ -69,3 +69,12 @@ def cli_main(func, argv=None):
         print(f"error: {err}", file=sys.stderr)
         return EXIT_ERROR
     return 0
+
+
+def design_arguments(ap, plan):
+    """The options shared by the posts that read a run plan and the design's netlists."""
+    ap.add_argument("--dir", default=None, help="run folder (default $SIGNOFF_DIR, else cwd)")
+    ap.add_argument("--root", default=None, help="project root for the netlists (default cwd)")
+    ap.add_argument("--top", default="spice/piaro.spice", help="top-level netlist")
+    ap.add_argument("--inst", default="xdut", help="instance name of the top in the bench")
+    ap.add_argument("--plan", default=plan, help="plan file in the run folder")

@@ -19,7 +19,7 @@ import argparse
 import os
 import sys
 
-from . import PiaroError, cli_main, print_figures, run_dir
+from . import PiaroError, cli_main, design_arguments, print_figures, run_dir
 from .netlist import design_devices
 from .stress import check_nodes, lv_hv_max, scan, window_voltage
 from .tones import check_grid, read_plan, read_window
@@ -28,11 +28,7 @@ from .tones import check_grid, read_plan, read_window
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m piaro.idle", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--dir", default=None, help="run folder (default $SIGNOFF_DIR, else cwd)")
-    ap.add_argument("--root", default=None, help="project root for the netlists (default cwd)")
-    ap.add_argument("--top", default="spice/piaro.spice", help="top-level netlist")
-    ap.add_argument("--inst", default="xdut", help="instance name of the top in the bench")
-    ap.add_argument("--plan", default="idle_plan.txt", help="plan file in the run folder")
+    design_arguments(ap, "idle_plan.txt")
     args = ap.parse_args(argv)
 
     run = run_dir(args.dir)

@@ -41,7 +41,7 @@ import sys
 
 import numpy as np
 
-from . import PiaroError, cli_main, print_figures, run_dir
+from . import PiaroError, cli_main, design_arguments, print_figures, run_dir
 from .netlist import design_devices
 from .stress import check_nodes, lv_hv_max, scan, window_voltage
 from .tones import (check_coherent, dbm_to_w, harmonics, hd_dbc, power_dbm,
@@ -157,11 +157,7 @@ def write_csv(steps, path, run):
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m piaro.sweep", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--dir", default=None, help="run folder (default $SIGNOFF_DIR, else cwd)")
-    ap.add_argument("--root", default=None, help="project root for the netlists (default cwd)")
-    ap.add_argument("--top", default="spice/piaro.spice", help="top-level netlist")
-    ap.add_argument("--inst", default="xdut", help="instance name of the top in the bench")
-    ap.add_argument("--plan", default="sweep_plan.txt", help="plan file in the run folder")
+    design_arguments(ap, "sweep_plan.txt")
     ap.add_argument("--table", action="store_true", help="print a table of every step")
     ap.add_argument("--csv", default=None, help="write the step table as CSV to FILE")
     ap.add_argument("--png", default=None, help="draw Pout, gain and PAE against Pin")
@@ -170,7 +166,16 @@ def main(argv=None):
     ap.add_argument("--drop", action="append", default=[], metavar="NAME=NODEA,NODEB",
                     help="also print NAME = mean(V(NODEA) - V(NODEB)) over the window at "
                          "compression (saved nodes of the plan; e.g. the DC drop across a coil)")
+    ap.add_argument("--tone", action="append", default=[], metavar="NAME=NODE",
+                    help="also print NAME = the f0 amplitude (V, peak) of V(NODE) over the "
+                         "window at compression (e.g. RF left on the chip's supply)")
     args = ap.parse_args(argv)
+    tones = []
+    for t in args.tone:
+        name, sep, node = t.partition("=")
+        if not sep or not name or not node:
+            raise PiaroError(f"--tone {t!r}: expected NAME=NODE")
+        tones.append((name, node))
     drops = []
     for d in args.drop:
         name, sep, nodes = d.partition("=")
@@ -201,10 +206,11 @@ def main(argv=None):
                ("gain_lin_db", comp.gain_lin_db), ("pae_op1db_pct", comp.pae_pct),
                ("hd2_op1db_dbc", comp.step.hd2_dbc), ("hd3_op1db_dbc", comp.step.hd3_dbc),
                ("vlv_max_v", vlv), ("vhv_max_v", vhv)]
-    if drops:
-        volts = window_voltage(plan, comp.step.win)
-        for name, a, b in drops:
-            figures.append((name, float(np.mean(volts(a) - volts(b)))))
+    volts = window_voltage(plan, comp.step.win)
+    for name, a, b in drops:
+        figures.append((name, float(np.mean(volts(a) - volts(b)))))
+    for name, node in tones:
+        figures.append((name, abs(harmonics(volts(node), plan.cycles, 1)[1])))
     for name, v in figures:
         if not math.isfinite(v):
             raise PiaroError(f"figure {name} is not a finite number ({v})")

@@ -18,6 +18,8 @@ ROWS = OrderedDict([
     ("iq_ps_mismatch", "PS Iq, 30 mismatch samples, mA (25.5-34.5)"),
     ("pdc_quiescent", "quiescent power, mW (<= 110, tt)"),
     ("s11", "S11, dB (<= -10, stretch)"), ("bias_pm", "bias loop PM, deg (>= 45, own row)"),
+    ("vdd_rf", "f0 on the chip's vdd at OP1dB, V (<= 0.1, own row)"),
+    ("z2f0", "drain |Z| at 2f0, ohm (<= 3, own row)"),
 ])
 
 
