@@ -19,7 +19,7 @@ ROWS = OrderedDict([
     ("pdc_quiescent", "quiescent power, mW (<= 110, tt)"),
     ("s11", "S11, dB (<= -10, stretch)"), ("bias_pm", "bias loop PM, deg (>= 45, own row)"),
     ("vdd_rf", "f0 on the chip's vdd at OP1dB, V (<= 0.1, own row)"),
-    ("z2f0", "drain |Z| at 2f0, ohm (<= 3, own row)"),
+    ("z2f0", "drain impedance at 2f0, ohm (<= 3, own row)"),
 ])
 
 

@@ -24,11 +24,27 @@ en is a CMOS level (low turns everything off); t2 t1 t0 trim the bias, mid-code 
 
 ## Results
 
-Schematic, all five corners, from the sign-off run `signoff run signoff/piaro.toml -j 8` of this
-commit (the CI run; table printed by `python3 tools/results_table.py` from its
-build/signoff/piaro/spec/values.csv). Supply through a 0.5 nH bond wire in every bench.
+Schematic, all five corners: the sign-off run `signoff run signoff/piaro.toml -j 8` that `.ci/run`
+made on a clean clone of the design as committed (2026-12-22; verdict SIGNOFF OPEN). The table is
+printed by `python3 tools/results_table.py` from that run's build/signoff/piaro/spec/values.csv.
+The supply reaches the chip through a 0.5 nH bond wire in every bench.
 
-RESULTS_TABLE
+| row | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| OP1dB, dBm (>= 13) | 15.8 | 7.131 | 10.83 | 19.11 | 17.32 |
+| PAE at OP1dB, % (>= 18) | 19.22 | 5.323 | 11.12 | 27.69 | 19.27 |
+| gain S21, dB (>= 16) | 21.27 | 17.43 | 23.24 | 24.11 | 18.43 |
+| HD2 at OP1dB, dBc (<= -30) | -48.64 | -44.52 | -43.6 | -46.07 | -43.8 |
+| lv stress, V (<= 1.5) | 1.167 | 0.8824 | 0.9725 | 1.399 | 1.523 |
+| hv stress, V (<= 3.6) | 2.835 | 2.058 | 2.272 | 3.556 | 3.238 |
+| least Mu 0.5-15 GHz (>= 1) | 1.011 | 1.011 | 1.012 | 1.012 | 1.011 |
+| PS Iq, mA (25.5-34.5) | 29.95 | 29.68 | 29.56 | 30.18 | 30.24 |
+| PS Iq, 30 mismatch samples, mA (25.5-34.5) | 29.13..31.16 |  |  |  |  |
+| quiescent power, mW (<= 110, tt) | 82.42 |  |  |  |  |
+| S11, dB (<= -10, stretch) | -12.58 | -13.25 | -12.15 | -11.93 | -13.04 |
+| bias loop PM, deg (>= 45, own row) | 79.97 | 80.41 | 80.52 | 79.66 | 79.82 |
+| f0 on the chip's vdd at OP1dB, V (<= 0.1, own row) | 0.02193 | 0.007309 | 0.01566 | 0.0391 | 0.02149 |
+| drain impedance at 2f0, ohm (<= 3, own row) | 0.6342 | 1.273 | 1.374 | 1.375 | 1.273 |
 
 Corners: tt (1.9 V, 27 C); ss_hot (1.7 V, 105 C, passives wcs); ss_cold (1.7 V, -40 C, bcs);
 ff_cold (2.1 V, -40 C, bcs); ff_hot (2.1 V, 105 C, wcs). Every binding row is met at tt. The rows

@@ -79,7 +79,12 @@ is drawn yet); each names the run that made it. "signoff run" is `signoff run si
   the mid node swings as much as M3's gate (window analysis of the ss_hot fine pass), because at
   1.7 V and the slow hv threshold M4 has too little gate overdrive (vcg = 1.53 V, mid 0.5 V at rest),
   and the driver's output is mostly spent in the 32 ohm damping. Attempt 1 (this issue): k 0.85 to
-  0.90 and the stiff cascode-gate line; result above.
+  0.90 and the stiff cascode-gate line; result above. A probe of k = 0.95 on a copy (not kept; it
+  raises the ff_hot stress further) gave 8.9 dBm and 7.2 % at ss_hot (signoff sim pa_sweep
+  --corner ss_hot): gate overdrive alone does not close the gap. A single power stage with an
+  ideal gate drive and an ideal 12 ohm load reached about 12 dBm at the drain at ss_hot with 24
+  cascode units and about 14.5 dBm with 48 (scratch transient at ss_hot), at 2.5 dB less gain: the
+  next attempts are a wider cascode with more driver gain, and a load line set for the slow corners.
 - **stress_lv at ff_hot** (1.528 V, M3 drain to gate, limit 1.5 V): M3's drain rises to about
   vcg - Vth(M4) while its gate swings low at compression; the ff hv threshold at 105 C is the lowest.
   k = 0.90 is the cause; the slow corners want it higher. A divider that is not a pure ratio of vdd
@@ -90,4 +95,19 @@ is drawn yet); each names the run that made it. "signoff run" is `signoff run si
 From the pa_ac bench (small signal at 4.8 GHz, power into and out of each block; coil losses from
 their branch currents), schematic:
 
-GAINSPLIT
+| corner | input match loss | driver gain | interstage loss | power-stage gain | output network loss | S21 |
+|---|---|---|---|---|---|---|
+| tt | 12.8 | 25.7 | 12.5 | 22.5 | 1.44 | 21.3 |
+| ss_hot | 10.6 | 21.5 | 11.3 | 19.6 | 1.52 | 17.4 |
+| ss_cold | 15.2 | 29.1 | 13.3 | 24.3 | 1.39 | 23.2 |
+| ff_cold | 17.6 | 32.0 | 13.9 | 25.3 | 1.39 | 24.1 |
+| ff_hot | 11.1 | 22.6 | 11.7 | 20.4 | 1.52 | 18.4 |
+
+All in dB, from the CI run (build/signoff/piaro/spec/pa_ac/CORNER/run.log). The stages' power
+gains are large because their gates are nearly pure capacitance; the resistors that set the real
+part of each gate (the 115 ohm shunt at M1, DR10, and the 32 ohm damping at M3, without which Mu
+falls below 1: the planted fault ps_gate_undamped) take most of the power delivered to each gate,
+and they are what "input match loss" and "interstage loss" count. The output network, the only one
+that carries the output power, costs 1.4-1.5 dB (Q = 10 coils; Lsh alone, a shunt of 9.8 ohm
+reactance, is about 0.5 dB of it). The spread of S21 over corners, 17.4 to 24.1 dB, is the
+active gain's; the damping tracks neither temperature nor process.
