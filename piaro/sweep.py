@@ -200,13 +200,13 @@ def main(argv=None):
         write_csv(steps, args.csv, run)
 
     comp = Compression(used)
-    results = scan(devices, window_voltage(plan, comp.step.win))
+    volts = window_voltage(plan, comp.step.win)
+    results = scan(devices, volts)
     vlv, vhv = lv_hv_max(results)
     figures = [("op1db_dbm", comp.pout_dbm), ("pin_op1db_dbm", comp.pin_dbm),
                ("gain_lin_db", comp.gain_lin_db), ("pae_op1db_pct", comp.pae_pct),
                ("hd2_op1db_dbc", comp.step.hd2_dbc), ("hd3_op1db_dbc", comp.step.hd3_dbc),
                ("vlv_max_v", vlv), ("vhv_max_v", vhv)]
-    volts = window_voltage(plan, comp.step.win)
     for name, a, b in drops:
         figures.append((name, float(np.mean(volts(a) - volts(b)))))
     for name, node in tones:

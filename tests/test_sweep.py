@@ -227,3 +227,31 @@ def test_order_fine_wins_and_same_pass_duplicate_is_an_error():
     assert [x.used for x in all_steps] == [True, False, True]
     with pytest.raises(PiaroError, match="two fine windows at Pin -2"):
         sweep.order(steps([-2, -2], [1, 1], ["fine", "fine"]))
+
+
+def test_drop_and_tone_at_the_compression_step():
+    """--drop NAME=A,B prints the mean of V(A) - V(B) and --tone NAME=N the f0 amplitude of V(N),
+    both over the window at compression: checked against the window file read here directly."""
+    r = run("--dir", CASES / "rapp_sweep", "--root", CASES / "netlist",
+            "--drop", "drop_v=vdd,xdut.rd", "--tone", "rd_rf_v=xdut.rd")
+    assert r.returncode == 0, r.stderr
+    fig = figures(r.stdout)
+    win = re.search(r"^compression: .*\(Pin \S+ dBm, (\S+)\)$", r.stdout, re.M).group(1)
+    plan = (CASES / "rapp_sweep" / "sweep_plan.txt").read_text()
+    col = {m.group(2): m.group(1) for m in re.finditer(r"^node = (s\d+) (\S+)$", plan, re.M)}
+    lines = [ln for ln in (CASES / "rapp_sweep" / win).read_text().splitlines()
+             if not ln.startswith("#")]
+    head = lines[0].split()
+    data = np.array([[float(x) for x in ln.split()] for ln in lines[1:]])
+    vdd, rd = data[:, head.index(col["vdd"])], data[:, head.index(col["xdut.rd"])]
+    assert fig["drop_v"] == pytest.approx(np.mean(vdd - rd), abs=1e-9)
+    a1 = 2 * abs(np.fft.rfft(rd)[16]) / len(rd)
+    assert fig["rd_rf_v"] == pytest.approx(a1, rel=1e-9)
+
+
+@pytest.mark.parametrize("opt", [("--drop", "x=vdd"), ("--drop", "=vdd,xdut.rd"),
+                                 ("--tone", "novalue"), ("--tone", "x=no.such.node")])
+def test_drop_and_tone_bad_arguments(opt):
+    r = run("--dir", CASES / "rapp_sweep", "--root", CASES / "netlist", *opt)
+    assert r.returncode != 0
+    assert "error:" in r.stderr and not figures(r.stdout)

@@ -47,7 +47,7 @@ The supply reaches the chip through a 0.5 nH bond wire in every bench.
 | drain impedance at 2f0, ohm (<= 3, own row) | 0.6342 | 1.273 | 1.374 | 1.375 | 1.273 |
 
 Corners: tt (1.9 V, 27 C); ss_hot (1.7 V, 105 C, passives wcs); ss_cold (1.7 V, -40 C, bcs);
-ff_cold (2.1 V, -40 C, bcs); ff_hot (2.1 V, 105 C, wcs). Every binding row is met at tt. The rows
+ff_cold (2.1 V, -40 C, bcs); ff_hot (2.1 V, 105 C, wcs). Every binding row but the model's is met at tt. The rows
 missed at some corner are listed, with their worst figure and reason, in `signoff/pending`; the
 parts of the specification not built yet (drawn core, extraction, model, datasheet) are listed
 there too. Plots (schematic, tt): `docs/plots/sweep_tt.png` (`make sweep`) and
