@@ -50,7 +50,7 @@ stab: venv
 	  --label schematic --run "signoff sim pa_sp --corner $(CORNER)"
 
 test: venv
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -rx tests
 
 signoff: venv
 	signoff run signoff/piaro.toml -j $(JOBS)
