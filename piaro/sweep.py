@@ -154,6 +154,19 @@ def write_csv(steps, path, run):
                      f"{int(s.used)}\n")
 
 
+def named_nodes(values, option, count):
+    """Parse NAME=NODE[,NODE...] options with exactly count nodes: [(name, node, ...)]."""
+    out = []
+    for v in values:
+        name, sep, rest = v.partition("=")
+        nodes = rest.split(",")
+        if not sep or not name or len(nodes) != count or not all(nodes):
+            form = "NAME=" + ",".join(f"NODE{i + 1}" for i in range(count))
+            raise PiaroError(f"{option} {v!r}: expected {form}")
+        out.append((name, *nodes))
+    return out
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m piaro.sweep", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -170,19 +183,8 @@ def main(argv=None):
                     help="also print NAME = the f0 amplitude (V, peak) of V(NODE) over the "
                          "window at compression (e.g. RF left on the chip's supply)")
     args = ap.parse_args(argv)
-    tones = []
-    for t in args.tone:
-        name, sep, node = t.partition("=")
-        if not sep or not name or not node:
-            raise PiaroError(f"--tone {t!r}: expected NAME=NODE")
-        tones.append((name, node))
-    drops = []
-    for d in args.drop:
-        name, sep, nodes = d.partition("=")
-        pair = nodes.split(",")
-        if not sep or not name or len(pair) != 2 or not all(pair):
-            raise PiaroError(f"--drop {d!r}: expected NAME=NODEA,NODEB")
-        drops.append((name, pair[0], pair[1]))
+    tones = named_nodes(args.tone, "--tone", 1)
+    drops = named_nodes(args.drop, "--drop", 2)
 
     run = run_dir(args.dir)
     root = args.root or os.getcwd()
