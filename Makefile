@@ -16,6 +16,7 @@ export PDK_ROOT ?= /opt/pdk
 SIM := build/signoff/piaro.sim
 
 include mk/netlists.mk
+include mk/layout.mk
 
 .PHONY: venv sim sweep stab check test signoff netlists
 
