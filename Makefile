@@ -1,10 +1,18 @@
 # Piaro: make targets. Every target that simulates goes through signoff's own runner
 # (signoff sim / signoff run), which supplies the kit's models and the leaf cells at each corner.
 #   make sim CORNER=tt     compression steps as a table, then the figures (pa_sweep at one corner)
-#   make sweep CORNER=tt   the power sweep as CSV (build/) and a PNG (docs/plots/)
-#   make stab CORNER=tt    S-parameters and Mu (pa_sp), CSV (build/) and a PNG (docs/plots/)
-#   make netlists          leaf-cell netlists from xschem, and the stress-scan node list
-#   make check             pytest, then the sign-off at all five corners
+#   make sweep CORNER=tt   the power sweep as CSV (build/) and a PNG (doc/plots/)
+#   make stab CORNER=tt    S-parameters and Mu (pa_sp), CSV (build/) and a PNG (doc/plots/)
+#   make build             everything built from source into build/: the leaf-cell netlists
+#                          (build/netlists/) and the drawn power stage (build/layout/)
+#   make netlists          refreshes the committed leaf-cell netlists (spice/cells/) from xschem, and
+#                          the stress-scan node list (benches/stress_nodes.inc)
+#   make check             CI: pytest, then make build, then the sign-off of the amplifier
+#                          (signoff/piaro.toml, all five corners) and of the drawn power stage
+#                          (signoff/pa_power.toml); a verdict of PASS or OPEN passes
+#   make study CORNER=tt   the power-stage sizing study (study/study.toml, ps_study) as a table; not CI.
+#                          AT="n=20,22,24" sweeps a parameter of the deck, FIELDS="..." picks columns
+# The drawn power stage's targets (make layout, lvs, pex, straps, layout-plot) are in mk/layout.mk.
 SHELL := /bin/bash
 CORNER ?= tt
 JOBS ?= 8
@@ -17,8 +25,9 @@ SIM := build/signoff/piaro.sim
 
 include mk/netlists.mk
 include mk/layout.mk
+include mk/crossing.mk
 
-.PHONY: venv sim sweep stab check test signoff netlists
+.PHONY: venv sim sweep stab check test signoff build netlists study
 
 venv: $(VENV)/.stamp
 $(VENV)/.stamp: requirements.txt
@@ -26,34 +35,55 @@ $(VENV)/.stamp: requirements.txt
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# leaf-cell netlists, then the nodes that pa_sweep and pa_idle save for the stress scan (they
-# follow the netlists; tests/test_nodes.py fails when the committed list is not the fresh one)
+# The committed leaf-cell netlists, then the nodes that pa_sweep and pa_idle save for the stress
+# scan (they follow the netlists; tests/test_nodes.py fails when the committed list is not the
+# fresh one). signoff's rebuilt check fails when spice/cells/ is not the fresh build/netlists/.
 netlists: venv
 	bash tools/netlist.sh $(NETLIST_CELLS)
 	$(PY) -m piaro.nodes -o benches/stress_nodes.inc
+
+# Everything that the sign-off reads and CI builds from source.
+build: build-netlists layout
 
 sim: venv
 	signoff sim signoff/piaro.toml pa_sweep --corner $(CORNER) --out $(SIM).sweep.$(CORNER)
 	$(PY) -m piaro.sweep --dir $(SIM).sweep.$(CORNER)/spec/pa_sweep/$(CORNER) --table
 
 sweep: venv
-	mkdir -p docs/plots
+	mkdir -p doc/plots
 	signoff sim signoff/piaro.toml pa_sweep --corner $(CORNER) --out $(SIM).sweep.$(CORNER)
 	$(PY) -m piaro.sweep --dir $(SIM).sweep.$(CORNER)/spec/pa_sweep/$(CORNER) \
-	  --csv build/sweep_$(CORNER).csv --png docs/plots/sweep_$(CORNER).png \
-	  --label schematic --run "signoff sim pa_sweep --corner $(CORNER)"
+	  --csv build/sweep_$(CORNER).csv --png doc/plots/sweep_$(CORNER).png \
+	  --label extracted --run "signoff sim pa_sweep --corner $(CORNER)"
 
 stab: venv
-	mkdir -p docs/plots
+	mkdir -p doc/plots
 	signoff sim signoff/piaro.toml pa_sp --corner $(CORNER) --out $(SIM).stab.$(CORNER)
 	$(PY) -m piaro.stability --dir $(SIM).stab.$(CORNER)/spec/pa_sp/$(CORNER) \
-	  --csv build/stab_$(CORNER).csv --png docs/plots/stab_$(CORNER).png \
-	  --label schematic --run "signoff sim pa_sp --corner $(CORNER)"
+	  --csv build/stab_$(CORNER).csv --png doc/plots/stab_$(CORNER).png \
+	  --label extracted --run "signoff sim pa_sp --corner $(CORNER)"
 
 test: venv
 	$(PY) -m pytest -q -rx tests
 
-signoff: venv
+signoff: venv build
 	signoff run signoff/piaro.toml -j $(JOBS)
 
-check: test signoff
+# In order, whatever make's -j: the tests, the build, then both sign-off runs (both run, so that
+# CI prints both verdicts). signoff exits 0 on PASS and OPEN, non-zero on FAIL and ERROR.
+check: venv
+	$(MAKE) test
+	$(MAKE) build
+	status=0; \
+	signoff run signoff/piaro.toml -j $(JOBS) || status=1; \
+	signoff run signoff/pa_power.toml -j $(JOBS) || status=1; \
+	exit $$status
+
+# The power-stage sizing study (not CI): signoff sim's lines, kept in $(STUDY_OUT).log, then as
+# a table (study/table.py). signoff empties --out first, so the log stands beside it.
+STUDY_OUT ?= build/study
+study: venv
+	set -o pipefail; \
+	signoff sim study/study.toml ps_study --corner $(CORNER) -j $(JOBS) --out $(STUDY_OUT) \
+	  $(if $(AT),--at $(AT)) | tee $(STUDY_OUT).log
+	$(PY) study/table.py $(STUDY_OUT).log $(FIELDS)

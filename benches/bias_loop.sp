@@ -1,11 +1,7 @@
 bias_loop: loop gain of the replica bias loop (pa_bias with the replica in pa_power), DR9
-* The loop is rg -> replica CS gate (pa_power) -> rd -> pa_bias's folded CG -> rg. It is broken at
-* the replica's gate: rg (10 pF of Cb, low impedance) drives only the replica's gate (about 0.3 pF),
-* so a voltage injection there sees the loop as it is. Lbrk closes the loop at DC (operating point),
-* Cinj injects the AC test voltage; T = -v(rg)/v(rgr).
-* Figures: bias_pm_deg (phase margin at the unity-gain crossing), bias_ugf_mhz, and for the
-* record the DC loop gain and the operating point (replica and power-stage currents).
-* signoff supplies the models, the cells, the temperature and the parameter vdd of each corner.
+* Broken at the replica's gate: rg (10 pF, low impedance) drives only that gate (about 0.3 pF), so an
+* injection there sees the loop as it is. Lbrk closes the loop at DC, Cinj injects the test voltage;
+* T = -v(rg)/v(rgr).
 .include ../spice/cells/pa_bias.spice
 .include ../spice/cells/pa_power.spice
 .include ../spice/cells/pa_driver.spice

@@ -1,26 +1,11 @@
 * cgdiv_check: pa_cgdiv driving the cascode gates of pa_power and pa_driver (schematic)
-* en is low, steps high at 200 ns and low again at 1.3 us. Prints, for each line (ps, drv):
-*   vcg_ps_v, vcg_drv_v  the line with en high, V
-*   vf_ps_v, vf_drv_v    the foot (top of the two diodes), V
-*   k_ps, k_drv          small-signal slope dvcg/dvdd at the operating point, V/V
-*   i_string_ma          the cell's supply current with en high (both strings)
-*   idd_off_ua           the cell's supply current with en low
-*   tau_*_ns             time from en rising to 63 % of the final vcg (large signal, foot off at first)
-*   settle_*_ns          time from en rising until vcg stays within 1 % of its final value
-*   off_ns, voff_mv      time for both lines to fall below 50 mV after en falls; highest line
-*                        voltage with en low (DR7)
-*   vnode_off_mv         highest voltage of any inner node of the strings (heads' drains, feet,
-*                        the nodes between the diodes) with en low: nothing left floating
-*   rc_*_ns              small-signal time constant of the line's filter node, from the -3 dB
-*                        point of its impedance with en high (string, foot, bypass and stage gate; DR12)
-*   zrf_*_ohm            that node's impedance at 4.8 GHz (bypass, with the gate branch across it)
-* The CS gates are held at 0.62 V so that M4 and M2 load the lines as in operation (30 mA at tt);
-* the stages' drains sit on a supply of their own, outside the cell's current.
-* Corners: `signoff sim` with a configuration that lists this deck supplies the models, vdd and
-* the temperature (its .param vdd comes first and wins). The deck has no .temp line: ngspice keeps
-* the last one, so a .temp here would hold every corner at its value. By hand: edit the .lib lines
-* and vdd (tt, 1.9 V as written), add .temp for another temperature (27 C by default), and run
-* from benches/ beside a copy of the kit's .spiceinit: PDK=ihp-sg13g2 ngspice -b cgdiv_check.sp
+* en low, high at 200 ns, low again at 1.3 us. tau_*_ns is large signal (the foot off at first);
+* rc_*_ns is the small-signal time constant from the -3 dB point of the filter node's impedance
+* (DR12), zrf_*_ohm that impedance at 4.8 GHz. The CS gates sit at 0.62 V so that M4 and M2 load
+* the lines as in operation; the stages' drains are on a supply of their own, outside the cell's
+* current. No .temp line: ngspice keeps the last one, so a .temp here would hold every corner at its
+* value. By hand: edit the .lib lines and vdd, add .temp, and run from benches/ beside a copy of the
+* kit's .spiceinit: PDK=ihp-sg13g2 ngspice -b cgdiv_check.sp
 .param vdd=1.9
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt

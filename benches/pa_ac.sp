@@ -1,17 +1,17 @@
-pa_ac: drain impedance of the power stage (DR2) and the gain split through the networks (DR11)
-* Small signal at f0, 2f0 and 3f0, biased as in operation (trim at mid-code, supply through the
-* bond wire). Two runs:
-* 1. Drain impedance: an AC current into the drain d3 with M4 in place, source and load at 50 ohm:
-*    zd_f0_ohm, zd_2f0_ohm, zd_3f0_ohm = |v(d3)/i| (DR2: f0 about the load line, 2f0 a short, 3f0 open).
-* 2. Gain split at f0 from a 50 ohm source of 1 V EMF (available power 2.5 mW): the power lost in each
-*    network is taken from its coils' branch currents (R = w0 L/10) and its resistors' voltages;
-*    capacitor losses (55 mohm cap_cmim series) are left out. Figures in dB:
-*    in_loss_db   input match (power into it against power into the driver's gate)
-*    drv_gain_db  driver: power into the interstage against power into its gate
-*    is_loss_db   interstage (Ld, Rdmp)
-*    ps_gain_db   power stage: power into the termination and L-match against power into its gate
-*    out_loss_db  termination and L-match (Lsh, L2, L3, Lm) against power into the 50 ohm load
-*    s21_ac_db    the transducer gain, which equals the sum of the split less the input mismatch
+pa_ac: drain impedance of the power stage (DR2), gain split through the networks (DR11, DR20)
+* Small signal, biased as in operation (trim at mid-code, supply through the bond wire). Three runs:
+* 1. zd_f0_ohm, zd_2f0_ohm, zd_3f0_ohm: |v(d3)| for 1 A into d3, M4 in place, 50 ohm source and load.
+* 2. Gain split at f0 from a 50 ohm source of 1 V EMF; each block's loss from its coils' branch
+*    currents (R = w0 L/10) and its resistors (the 55 mohm of the cap_cmim are left out there), except
+*    the output network's: out_loss_db is exact, the power into the termination at d3 against the power
+*    into the load, so it also holds the capacitors' ESR and the RF that Lsh returns into the supply's
+*    bypass (1 ohm damping, bond wire); out_coil_loss_db is its coils' share. The current into the
+*    termination is -i(Lsh) + i(L2) + i(Lm), the last by KCL at n3 (only L3, C3 and Lm meet there).
+* 3. ps_drain_share_pct: the input off, M3's gate shorted for f0 (CG3 from 1 aF to 1 F; no DC effect)
+*    and 1 A of f0 injected into mid, standing for M3's channel current; the share of it that M4 passes
+*    into the termination at d3. The rest goes into mid's capacitance and M3's output conductance. With
+*    the gate left on the interstage, mid's swing came back through Cgd and gm3 and the share read
+*    102-107 % at the cold corners: that is the interstage's affair, not mid's shunt.
 .include ../spice/piaro.spice
 
 VSUP vs 0 {vdd}
@@ -27,23 +27,21 @@ RS src rfin 50
 RL rfout 0 50
 XDUT vdd 0 rfin rfout iref en t2 t1 t0 piaro
 IINJ 0 xdut.d3 dc 0 ac 1
-
+IMID 0 xdut.xps.xcore.mid dc 0 ac 0
+CG3 xdut.g3 0 1e-18
 .control
 set num_threads=1
 let w0 = 2*pi*4.8e9
-* 1. drain impedance with the transistor in place
 ac lin 3 4.8G 14.4G
 let zd = mag(v(xdut.d3))
 let zd_f0_ohm = zd[0]
 let zd_2f0_ohm = zd[1]
 let zd_3f0_ohm = zd[2]
 print zd_f0_ohm zd_2f0_ohm zd_3f0_ohm
-* 2. gain split at f0
 alter iinj ac = 0
 alter vsrc ac = 1
 ac lin 1 4.8G 4.8G
 let rq = w0/10
-* the coils' series resistances from their inductances
 let rlin = rq*@l.xdut.xmin.xlin.l1[inductance]
 let rld = rq*@l.xdut.xis.xld.l1[inductance]
 let rlsh = rq*@l.xdut.xterm.xlsh.l1[inductance]
@@ -53,26 +51,33 @@ let rlm = rq*@l.xdut.xmo.xlm.l1[inductance]
 let rrin = @r.xdut.xmin.rin[resistance]
 let rrdmp = @r.xdut.xis.rdmp[resistance]
 let pav = 1/(8*50)
-* power into the amplifier from the source
 let pin = 0.5*real(v(rfin)*conj((v(src) - v(rfin))/50))
 let ploss_in = 0.5*(mag(i(l.xdut.xmin.xlin.l1))^2*rlin + mag(v(xdut.g1) - v(xdut.xmin.ac))^2/rrin)
 let ploss_is = 0.5*(mag(i(l.xdut.xis.xld.l1))^2*rld + mag(v(xdut.g3) - v(xdut.xis.dm))^2/rrdmp)
 let pout = 0.5*mag(v(rfout))^2/50
 let ploss_out = 0.5*(mag(i(l.xdut.xterm.xlsh.l1))^2*rlsh + mag(i(l.xdut.xterm.xl2.l1))^2*rl2 + mag(i(l.xdut.xterm.xl3.l1))^2*rl3 + mag(i(l.xdut.xmo.xlm.l1))^2*rlm)
-* power into the power stage's gate: through the coupling cap, less the damping branch
+let iterm = i(l.xdut.xterm.xl2.l1) + i(l.xdut.xmo.xlm.l1) - i(l.xdut.xterm.xlsh.l1)
+let pd3 = 0.5*real(v(xdut.d3)*conj(iterm))
 let ccc = @c.xdut.xis.xcc.xc1.c1[capacitance]
 let icc = (v(xdut.d1) - v(xdut.g3))*j(w0*ccc)
 let idmp = (v(xdut.g3) - v(xdut.xis.dm))/rrdmp
 let pg3 = 0.5*real(v(xdut.g3)*conj(icc - idmp))
 let pg1 = pin - ploss_in
 let pd1 = pg3 + ploss_is
-let pd3 = pout + ploss_out
 let in_loss_db = 10*log10(pin/pg1)
 let drv_gain_db = 10*log10(pd1/pg1)
 let is_loss_db = 10*log10(pd1/pg3)
 let ps_gain_db = 10*log10(pd3/pg3)
 let out_loss_db = 10*log10(pd3/pout)
+let out_coil_loss_db = 10*log10(1 + ploss_out/pout)
 let s21_ac_db = 10*log10(pout/pav)
-print in_loss_db drv_gain_db is_loss_db ps_gain_db out_loss_db s21_ac_db
+print in_loss_db drv_gain_db is_loss_db ps_gain_db out_loss_db out_coil_loss_db s21_ac_db
+alter vsrc ac = 0
+alter imid ac = 1
+alter cg3 = 1
+ac lin 1 4.8G 4.8G
+let iterm = i(l.xdut.xterm.xl2.l1) + i(l.xdut.xmo.xlm.l1) - i(l.xdut.xterm.xlsh.l1)
+let ps_drain_share_pct = 100*mag(iterm)
+print ps_drain_share_pct
 .endc
 .end

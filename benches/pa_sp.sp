@@ -1,8 +1,6 @@
 pa_sp: S-parameters of Piaro from 0.5 to 15 GHz, Mu and the 4.8 GHz figures
-* Ports: 50 ohm at rfin (1) and rfout (2). The supply reaches the vdd pin through a bond wire
-* (0.5 nH, 0.1 ohm), not ideally: the on-chip bypass and the tuning must hold with it.
-* iref: 100 uA from an ideal source at the supply into the pin. Trim at mid-code (t2 t1 t0 = 100).
-* Post: python3 -m piaro.stability reads sp.dat (this run's folder) and prints the figures.
+* The supply reaches the vdd pin through a bond wire (0.5 nH, 0.1 ohm), not ideally: the on-chip
+* bypass and the tuning must hold with it (second review, case 1).
 .include ../spice/piaro.spice
 
 VSUP vs 0 {vdd}

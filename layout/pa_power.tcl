@@ -21,14 +21,14 @@
 
 # ---------------------------------------------------------------------------------------------
 # Sizes: the circuit's (xschem/pa_power.sch); the re-sized design changes these only.
-set n_ps   24      ;# power units; the power stage is n_ps x (M3 unit + M4 unit)
-set n_rep  2       ;# replica units, so N = n_ps / n_rep (12)
+set n_ps   22      ;# power units; the power stage is n_ps x (M3 unit + M4 unit)
+set n_rep  2       ;# replica units, so N = n_ps / n_rep (11)
 set n_dum  1       ;# dummy columns at each end of the row
-set m3_w   40      ;# M3 unit: total width (um), fingers, length (um)
-set m3_nf  8
+set m3_w   80      ;# M3 unit: total width (um), fingers, length (um)
+set m3_nf  16
 set m3_l   0.13
-set m4_w   150     ;# M4 unit: total width (um), fingers, length (um) (sg13_hv_nmos minimum L)
-set m4_nf  15
+set m4_w   200     ;# M4 unit: total width (um), fingers, length (um) (sg13_hv_nmos minimum L)
+set m4_nf  10
 set m4_l   0.45
 # Straps (um). Peak current 150-190 mA, 55 mA DC (architecture, pa_power). Limits of the kit at
 # 105 C (SG13G2_os_process_spec Rev. 1.2, 2.15): Metal2-5 2 mA/um, TopMetal1 15 mA/um,

@@ -1,20 +1,7 @@
 """Piaro measurement package: post-processing of the ngspice benches.
 
-Modules
--------
-tones      coherent tone analysis of one window (fundamental, harmonics, means)
-           and the reading of window files and run plans
-netlist    SPICE parsing and the flattening of the four leaf cells to ngspice node names
-stress     the terminal-pair stress scan of every device instance (DR6)
-nodes      `python3 -m piaro.nodes`: the .save list the decks need for the stress scan
-sweep      `python3 -m piaro.sweep`: post of the pa_sweep bench
-stability  `python3 -m piaro.stability`: post of the pa_sp bench (Mu, S at 4.8 GHz)
-idle       `python3 -m piaro.idle`: post of the pa_idle bench (stress with en low)
-plots      small PNG figures for the datasheet
-
-Every command prints its figures as ``name = number`` lines on stdout, only after
-the whole computation has succeeded; any error ends it with a message on stderr,
-exit status 2 and no figure.
+Every command prints its figures as ``name = number`` lines only after the whole computation has
+succeeded; any error ends it with a message on stderr, exit status 2 and no figure.
 """
 
 import os

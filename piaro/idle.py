@@ -1,18 +1,8 @@
 """`python3 -m piaro.idle`: stress scan of the pa_idle bench's en-low phase (DR7).
 
-The deck prints its own current figures; this post reads `idle_plan.txt`
-(`node = sK NAME` lines and one `window = off 0 0 FILE` line, in the same
-`key = value` form as the sweep plan) and the window file (columns time,
-s0..sN), runs the stress scan of every leaf-cell device over that window and
-prints one `scan:` line per device, then
-
-    voff_lv_max_v, voff_hv_max_v
-
-The window is DC: only the uniform grid, a non-empty file and finite values are
-checked, not a whole number of cycles.
-
-    python3 -m piaro.idle [--dir DIR] [--root DIR] [--top FILE] [--inst xdut]
-                          [--plan idle_plan.txt]
+The deck prints its own current figures. This post reads idle_plan.txt (the sweep plan's form, with
+one `window = off 0 0 FILE` line) and prints a `scan:` line a device, then voff_lv_max_v and
+voff_hv_max_v. The window is DC: a whole number of cycles is not checked.
 """
 
 import argparse

@@ -1,34 +1,10 @@
-"""SPICE parsing and the mapping of every device terminal of the leaf cells to
-its hierarchical ngspice node name.
+"""SPICE parsing and the mapping of every leaf-cell device terminal to its ngspice node name.
 
-What is read
-------------
-The top level (`spice/piaro.spice`, `.include` lines followed relative to the
-including file) and the cell netlists `spice/cells/CELL.spice` of the four leaf
-cells. Lines are read as ngspice reads them: case-insensitive (everything but
-file names is lower-cased), `+` continues the previous card, `*` starts a
-comment line, `;`, ` $` and ` //` start an in-line comment, `k = v` is the same
-as `k=v`, a `{...}` or quoted parameter value may hold spaces, `.control` ..
-`.endc` is skipped, `.end` ends a file. Instance names keep their brackets
-(`XM3[1]` is `xm3[1]`).
-
-Naming (as ngspice flattens subcircuits)
-----------------------------------------
-The bench places the top subcircuit as instance `xdut`. A net `n` inside the
-instance path `xdut.xps` is the node `xdut.xps.n`; a net that is a port of its
-subcircuit is the node the parent connected to it; the nets `0` and `gnd` and a
-net connected to the bench's ground are ground (`0`); a `.global` net keeps its
-own name. The bench ties each port of the top to a node of the same name, except
-`vss`, which is on ground (node 0).
-
-Devices
--------
-A device is an X instance of one of the kit's device subcircuits (KIT_DEVICES,
-with the kit's terminal names and order), or a primitive R, C, L (two
-terminals), D (two) or M (d g s b). Devices are collected only inside the leaf
-cells (LEAF_CELLS) and anything they instantiate. Inside a leaf cell, an X
-instance of a subcircuit that is neither defined in the files read nor a kit
-device is an error; so is a leaf cell that is never instantiated under the top.
+Lines are read as ngspice reads them: case-insensitive except file names, `+` continues a card,
+`;`, ` $` and ` //` start in-line comments, `.control` .. `.endc` is skipped. The bench places the
+top as `xdut` and ties each of its ports to a node of the same name, except vss (ground). Inside a
+leaf cell an X instance of a subcircuit that is neither defined nor a kit device is an error, and
+so is a leaf cell that is never instantiated.
 """
 
 import os

@@ -1,11 +1,5 @@
-"""`python3 -m piaro.nodes`: what a deck must save for the stress scan.
-
-Prints (or writes with -o) an ngspice include: a first line naming this
-generator, `.save v(NODE)` lines for every non-ground node that a terminal of a
-leaf-cell device maps to, then a `.control` block setting `stress_nodes` to the
-same nodes in the same order, for the deck's wrdata.
-
-    python3 -m piaro.nodes [--root DIR] [--top spice/piaro.spice] [--inst xdut] [-o FILE]
+"""`python3 -m piaro.nodes`: the `.save` lines and the `stress_nodes` list, in one order, that a
+deck needs for the stress scan (written as an include with -o).
 """
 
 import argparse

@@ -1,25 +1,8 @@
-"""`python3 -m piaro.stability`: post of the pa_sp bench.
+"""`python3 -m piaro.stability`: post of the pa_sp bench (sp.dat), S at 4.8 GHz and Mu.
 
-Reads `sp.dat` (ngspice wrdata of an .sp run: a header
-`frequency S_1_1 S_1_1 S_2_1 S_2_1 S_1_2 S_1_2 S_2_2 S_2_2`, then rows of the
-frequency and the real and imaginary part of each S-parameter) into a
-scikit-rf two-port and prints
-
-    s21_db, s11_db, s22_db   at 4.8 GHz, S interpolated linearly in complex S
-                             between the two nearest points (exact on a point)
-    mu_min                   least Mu over the points from 0.5 to 15 GHz
-    mu_min_ghz               where it is
-
-with the Edwards-Sinsky stability factor (load side)
-
-    Mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|),   D = S11 S22 - S12 S21.
-
-Mu > 1 alone is necessary and sufficient for unconditional stability (it is
-equivalent to Rollet's K > 1 with |D| < 1). scikit-rf computes K
-(Network.stability) but no Mu, so Mu is computed here from the Network's S.
-
-    python3 -m piaro.stability [--dir DIR] [--file sp.dat] [--csv FILE]
-                               [--png FILE] [--label schematic] [--run NAME]
+Mu (Edwards-Sinsky, load side) is computed here: scikit-rf has Rollet's K only. S at 4.8 GHz is
+interpolated linearly in complex S when 4.8 GHz is not a point. mu_band_min is over 2 to 8 GHz
+(DR19), beside the lock's mu_min over 0.5 to 15 GHz.
 """
 
 import argparse
@@ -34,6 +17,8 @@ from . import PiaroError, cli_main, print_figures, run_dir
 
 F0_HZ = 4.8e9
 BAND_HZ = (0.5e9, 15e9)
+#: The band of the project's own Mu row (DR19).
+GAIN_BAND_HZ = (2e9, 8e9)
 #: Relative tolerance on the band edges and on a point being at 4.8 GHz.
 F_TOL = 1e-6
 Z0 = 50.0
@@ -127,9 +112,9 @@ def db(x):
     return 20 * math.log10(a)
 
 
-def band_mu(freq, mu_f):
-    """(least Mu, its frequency) over BAND_HZ; the data must cover the band."""
-    lo, hi = BAND_HZ
+def band_mu(freq, mu_f, band=BAND_HZ):
+    """(least Mu, its frequency) over the points in band; the data must cover it."""
+    lo, hi = band
     if freq[0] > lo * (1 + F_TOL) or freq[-1] < hi * (1 - F_TOL):
         raise PiaroError(f"the data ({freq[0] / 1e9:g} to {freq[-1] / 1e9:g} GHz) do not "
                          f"cover {lo / 1e9:g} to {hi / 1e9:g} GHz")
@@ -166,8 +151,10 @@ def main(argv=None):
     mu_f = mu(net.s)
     s0 = s_at(net.f, net.s, F0_HZ)
     mu_min, mu_f_hz = band_mu(net.f, mu_f)
+    mu_band, mu_band_hz = band_mu(net.f, mu_f, GAIN_BAND_HZ)
     figures = [("s21_db", db(s0[1, 0])), ("s11_db", db(s0[0, 0])), ("s22_db", db(s0[1, 1])),
-               ("mu_min", mu_min), ("mu_min_ghz", mu_f_hz / 1e9)]
+               ("mu_min", mu_min), ("mu_min_ghz", mu_f_hz / 1e9),
+               ("mu_band_min", mu_band), ("mu_band_min_ghz", mu_band_hz / 1e9)]
     for name, v in figures:
         if not math.isfinite(v):
             raise PiaroError(f"figure {name} is not a finite number ({v})")

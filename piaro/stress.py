@@ -1,13 +1,7 @@
 """Terminal-pair stress scan of every device instance of the leaf cells (DR6).
 
-For each device and each pair (a, b) of its terminals, bulk included, the scan
-takes max over the window of |V(a) - V(b)|, with V = 0 on ground. A device's
-figure is the largest pair. vlv_max_v is the largest over the sg13_lv MOSFETs,
-vhv_max_v over the sg13_hv MOSFETs; other devices (resistors, capacitors) are
-scanned and listed but enter neither figure.
-
-Every non-ground node of a device terminal must be among the saved nodes of the
-run (`node = sK NAME` lines of the plan); one that is not is an error.
+Bulk is a terminal. Resistors and capacitors are scanned and listed but enter neither vlv_max_v nor
+vhv_max_v. A device terminal on a node that the run did not save is an error.
 """
 
 from itertools import combinations

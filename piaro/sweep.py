@@ -1,37 +1,9 @@
-"""`python3 -m piaro.sweep`: post of the pa_sweep bench.
+"""`python3 -m piaro.sweep`: post of the pa_sweep bench (sweep_plan.txt and its windows).
 
-Reads `sweep_plan.txt` and its window files in the run folder and prints
-
-    op1db_dbm, pin_op1db_dbm, gain_lin_db, pae_op1db_pct,
-    hd2_op1db_dbc, hd3_op1db_dbc, vlv_max_v, vhv_max_v
-
-as `name = number` lines, after one `scan:` line per leaf-cell device (DR6).
-
-Per step (one coherent window of rfout, isup, iref and the saved nodes):
-    Pin   = the available power of the 50 ohm source (from the plan)
-    Pout  = |V1(rfout)|^2 / (2 r0)                         (fundamental into the load)
-    Gain  = Pout - Pin                                     (dB)
-    PDC   = vdd * (mean(isup) + mean(iref))                (same window)
-    PAE   = (Pout - Pin) / PDC                             (W/W, printed in %)
-    HDh   = 20 log10(|Vh| / |V1|)                          (dBc, h = 2, 3)
-
-The steps of both passes are sorted by Pin; where the coarse and the fine pass
-hold the same Pin (within 1e-6 dB), the fine pass's step is used and the coarse
-one dropped (two windows with the same Pin in one pass are an error). The
-small-signal gain is the gain of the lowest-Pin step. Compression is the first
-downward crossing of gain_lin - 1 dB: with j the first step whose gain is at or
-below it, t = (G[j-1] - target) / (G[j-1] - G[j]) and Pin, Pout and PAE are
-interpolated linearly (in dBm, dBm and %) between steps j-1 and j by t. HD2,
-HD3 and the stress are those of the first step with Pin >= pin_op1db.
-Every window must be coherent (see piaro.tones) and hold the columns rfout,
-isup, iref, any `column =` name of the plan and every `node =` column; a
-device terminal on a node that no `node =` line names is an error. The table
-and the CSV are written before the compression search, so they are there for a
-run that does not compress; no figure is printed after any error.
-
-    python3 -m piaro.sweep [--dir DIR] [--root DIR] [--top FILE] [--inst xdut]
-                           [--plan sweep_plan.txt] [--table] [--csv FILE]
-                           [--png FILE --label schematic --run NAME]
+The small-signal gain is the lowest step's; where both passes hold one Pin, the fine step wins.
+HD2, HD3, the stress scan and the option figures come from one window, the first step at or past
+compression (so the stage compressions add up to about amp_comp_db, not to 1 dB); --rest figures
+come from the lowest step. The table and CSV are written before the compression search.
 """
 
 import argparse
@@ -50,6 +22,9 @@ from .tones import (check_coherent, dbm_to_w, harmonics, hd_dbc, power_dbm,
 PASSES = ("coarse", "fine")
 #: Two Pin values closer than this are the same step.
 PIN_TOL_DB = 1e-6
+#: The widest Pin interval that the 1 dB point may be interpolated across (the bench's coarse
+#: pass is one small-signal step far below the fine pass; a crossing there is the fine pass's miss).
+MAX_BRACKET_DB = 3.0
 NAMED = ("rfout", "isup", "iref")
 
 
@@ -122,6 +97,11 @@ class Compression:
                 f"highest Pin {hi.pin_dbm:g} dBm (least gain "
                 f"{min(s.gain_db for s in used):.3f} dB)")
         a, b = used[j - 1], used[j]
+        if b.pin_dbm - a.pin_dbm > MAX_BRACKET_DB:
+            raise PiaroError(
+                f"the 1 dB point lies between steps {b.pin_dbm - a.pin_dbm:.2f} dB apart "
+                f"(Pin {a.pin_dbm:g} and {b.pin_dbm:g} dBm, gain {a.gain_db:.3f} and "
+                f"{b.gain_db:.3f} dB): the fine pass starts above compression")
         t = (a.gain_db - target) / (a.gain_db - b.gain_db)
         self.t = t
         self.below, self.above = a, b
@@ -167,6 +147,37 @@ def named_nodes(values, option, count):
     return out
 
 
+def f0_amplitude(v, cycles, node):
+    """|A1| (V, peak) of a node's window, for a gain: a node with no f0 is an error."""
+    a1 = abs(harmonics(v, cycles, 1)[1])
+    if not a1 > 0:
+        raise PiaroError(f"node {node}: no f0 tone in the window (amplitude {a1:g} V)")
+    return a1
+
+
+def stage_figures(plan, comp, rest, comps, idcs, rests, troughs):
+    """The figures of the --comp, --idc, --rest and --trough options (DR13, DR15, DR16, DR18):
+    the window at compression is comp.step, the lowest step is rest."""
+    at, low = window_voltage(plan, comp.step.win), window_voltage(plan, rest.win)
+    out = []
+    if comps:
+        out.append(("amp_comp_db", comp.gain_lin_db - comp.step.gain_db))
+    for name, a, b in comps:
+        g_low = f0_amplitude(low(b), plan.cycles, b) / f0_amplitude(low(a), plan.cycles, a)
+        g_at = f0_amplitude(at(b), plan.cycles, b) / f0_amplitude(at(a), plan.cycles, a)
+        out.append((name, 20.0 * math.log10(g_low / g_at)))
+    for name, col in idcs:
+        if col not in plan.columns:
+            raise PiaroError(f"{plan.path}: --idc {name}={col}: {col} is not a `column =` "
+                             f"of the plan (columns: {' '.join(plan.columns)})")
+        out.append((name, 1e3 * float(np.mean(comp.step.win.column(col)))))
+    for name, node in rests:
+        out.append((name, float(np.mean(low(node)))))
+    for name, node in troughs:
+        out.append((name, float(np.min(at(node)))))
+    return out
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m piaro.sweep", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -182,9 +193,26 @@ def main(argv=None):
     ap.add_argument("--tone", action="append", default=[], metavar="NAME=NODE",
                     help="also print NAME = the f0 amplitude (V, peak) of V(NODE) over the "
                          "window at compression (e.g. RF left on the chip's supply)")
+    ap.add_argument("--comp", action="append", default=[], metavar="NAME=IN,OUT",
+                    help="also print NAME = the compression (dB, positive when compressed) of "
+                         "the f0 voltage gain |V1(OUT)/V1(IN)| in the window at compression "
+                         "against the lowest step, and once amp_comp_db, the amplifier's own "
+                         "compression in that window (a stage's share of it)")
+    ap.add_argument("--idc", action="append", default=[], metavar="NAME=COLUMN",
+                    help="also print NAME = the mean, in mA, of a current column of the plan "
+                         "(`column =`, in A) over the window at compression (e.g. a coil's DC)")
+    ap.add_argument("--rest", action="append", default=[], metavar="NAME=NODE",
+                    help="also print NAME = mean V(NODE) over the lowest step's window (at rest)")
+    ap.add_argument("--trough", action="append", default=[], metavar="NAME=NODE",
+                    help="also print NAME = the least sample of V(NODE) over the window at "
+                         "compression")
     args = ap.parse_args(argv)
     tones = named_nodes(args.tone, "--tone", 1)
     drops = named_nodes(args.drop, "--drop", 2)
+    comps = named_nodes(args.comp, "--comp", 2)
+    idcs = named_nodes(args.idc, "--idc", 1)
+    rests = named_nodes(args.rest, "--rest", 1)
+    troughs = named_nodes(args.trough, "--trough", 1)
 
     run = run_dir(args.dir)
     root = args.root or os.getcwd()
@@ -213,7 +241,12 @@ def main(argv=None):
         figures.append((name, float(np.mean(volts(a) - volts(b)))))
     for name, node in tones:
         figures.append((name, abs(harmonics(volts(node), plan.cycles, 1)[1])))
+    figures += stage_figures(plan, comp, used[0], comps, idcs, rests, troughs)
+    seen = set()
     for name, v in figures:
+        if name in seen:
+            raise PiaroError(f"figure {name} is asked for twice")
+        seen.add(name)
         if not math.isfinite(v):
             raise PiaroError(f"figure {name} is not a finite number ({v})")
     if args.png:

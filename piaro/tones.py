@@ -1,18 +1,7 @@
 """Coherent tone analysis of one window, and the reading of window files and plans.
 
-A window is `cycles` whole carrier periods sampled on a uniform grid of `samples`
-points, the last point one step before the end of the window (the grid of one
-period of a periodic signal, as the DFT sees it):
-
-    t_n = t_0 + n*dt,  n = 0 .. N-1,   N*dt = cycles/f0.
-
-With a rectangular window (no window function) harmonic h of f0 falls exactly on
-DFT bin h*cycles, so its complex amplitude (peak, not rms) is
-
-    A_h = (2/N) * sum_n x_n exp(-j 2 pi (h*cycles) n / N),      A_0 = mean(x).
-
-The power of the fundamental of a voltage v across R is |A_1|^2 / (2 R), and the
-harmonic level is HD_h = 20 log10(|A_h| / |A_1|) in dBc.
+A window's last sample is one step before its end (t_n = t_0 + n dt, N dt = cycles/f0), so with no
+window function harmonic h falls exactly on DFT bin h*cycles. Amplitudes are peak, not rms.
 """
 
 import math

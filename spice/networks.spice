@@ -23,9 +23,12 @@ RIN gate ac {rin}
 XCG ac vss cmim c={cgnd}
 .ends match_in
 
-* interstage: driver drain coil Ld from vdd (resonates the driver's drain and the power stage's gate
-* capacitance at f0 and feeds the driver's DC), series coupling Cc, and at the power-stage gate a
-* damping branch Rdmp + Cdmp to vss (stability at low frequency, where Cdmp lets it act).
+* interstage: driver drain coil Ld from the driver's own supply (resonates the driver's drain and
+* the power stage's gate capacitance at f0, and feeds the driver's DC), series coupling Cc, and at
+* the power-stage gate a damping branch Rdmp + Cdmp to vss. Rdmp 80 ohm: the 50 ohm S-parameters are
+* stable with any Rdmp (Mu at least 1.014), but pa_sweep's transient slows tenfold at some corners,
+* its time step held down by ringing: at ss_cold with 50-80 ohm, at ff_hot with 32 ohm or with 300
+* ohm and more. No value served both; 80 ohm keeps the most rows (design notes, pending).
 .subckt interstage vdd dd gate vss ld=0.4n cc=6p rdmp=60 cdmp=3p
 XLD vdd dd coil l={ld}
 XCC dd gate cmim c={cc}
@@ -46,7 +49,7 @@ XL3 d n3 coil l={l3}
 XC3 d n3 cmim c={1/(9*(2*3.14159265*4.8e9)**2*l3)}
 .ends termination
 
-* match_out: low-pass L-match from the drain load (about 12 ohm with the tank's reactance) to 50 ohm:
+* match_out: low-pass L-match from the drain load (about 11 ohm with the tank's reactance) to 50 ohm:
 * series coil Lm, shunt Cp, then the DC block Cb in series to rfout.
 .subckt match_out n3 rfout vss lm=0.5n cp=1.24p cb=5p
 XLM n3 n4 coil l={lm}

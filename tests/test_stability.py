@@ -109,7 +109,8 @@ def test_amplifier_case_cli_and_interpolation_free_f0():
     r = run("--dir", CASES, "--file", "sp_amp.dat")
     assert r.returncode == 0, r.stderr
     fig = figures(r.stdout)
-    assert list(fig) == ["s21_db", "s11_db", "s22_db", "mu_min", "mu_min_ghz"]
+    assert list(fig) == ["s21_db", "s11_db", "s22_db", "mu_min", "mu_min_ghz",
+                         "mu_band_min", "mu_band_min_ghz"]
     s11, s12, s21, s22 = mc.sp_amp(np.array([4.8e9]))       # 4.8 GHz is a data point
     # figures are printed to six significant digits
     assert fig["s21_db"] == pytest.approx(20 * np.log10(abs(s21[0])), abs=1e-4)
@@ -120,6 +121,24 @@ def test_amplifier_case_cli_and_interpolation_free_f0():
     assert fig["mu_min"] == pytest.approx(mu.min(), rel=1e-5)
     assert fig["mu_min_ghz"] == pytest.approx(f[np.argmin(mu)] / 1e9)
     assert 8.5 < fig["mu_min_ghz"] < 9.5
+
+
+@pytest.mark.parametrize("name,grid", [("sp_amp.dat", mc.F_ON_GRID),
+                                       ("sp_unilateral.dat", mc.F_OFF_GRID)])
+def test_mu_band_min_is_the_least_mu_from_2_to_8_ghz(name, grid):
+    """DR19: the least Mu over the points from 2 to 8 GHz, Mu computed here from the
+    case's own two-port functions. sp_amp dips below 1 near 9 GHz, outside the band: the
+    band's least Mu is higher and elsewhere; sp_unilateral's grid does not fall on 2 or 8 GHz."""
+    fun = {"sp_amp.dat": mc.sp_amp, "sp_unilateral.dat": mc.sp_unilateral}[name]
+    f = grid[(grid >= 2e9) & (grid <= 8e9 * (1 + 1e-9))]
+    s11, s12, s21, s22 = fun(f)
+    mu = [mu_loop(complex(a), complex(b), complex(c), complex(d))
+          for a, b, c, d in zip(s11, s12, s21, s22)]
+    fig = figures(run("--dir", CASES, "--file", name).stdout)
+    assert fig["mu_band_min"] == pytest.approx(min(mu), rel=1e-5)
+    assert fig["mu_band_min_ghz"] == pytest.approx(f[int(np.argmin(mu))] / 1e9, abs=1e-6)
+    if name == "sp_amp.dat":
+        assert fig["mu_min"] < 1 < fig["mu_band_min"]
 
 
 def test_off_grid_f0_is_interpolated_linearly_in_complex_s():

@@ -220,6 +220,13 @@ def test_no_crossing_and_single_step():
         sweep.Compression(steps([-10], [20.0]))
 
 
+def test_crossing_across_a_wide_gap_is_an_error():
+    # the small-signal step at -30 dBm, then a fine pass that starts already 1.5 dB compressed
+    s = steps([-30, -12, -11.5], [20.0, 18.5, 18.2], ["coarse", "fine", "fine"])
+    with pytest.raises(PiaroError, match="18.00 dB apart"):
+        sweep.Compression(s)
+
+
 def test_order_fine_wins_and_same_pass_duplicate_is_an_error():
     s = steps([-2, -4, -2], [19.0, 19.8, 18.0], ["coarse", "fine", "fine"])
     all_steps, used = sweep.order(s)

@@ -7,7 +7,7 @@ E {}
 T {pa_bias: replica bias of Piaro's two cascode stages (reference mirror with trim, replica loop, Rb/Cb feeds, enable)} -700 -1200 0 0 0.35 0.35 {}
 T {Ports in .subckt order (sim_pinnumber): vdd vss iref en t2 t1 t0 rg rd vg_drv vg_ps} -700 -1160 0 0 0.25 0.25 {}
 T {All devices are sg13_hv: each touches vdd, en, a trim bit or an en-derived node, or spans more than 1.5 V with en low (DR6).} -700 -1130 0 0 0.25 0.25 {}
-T {Loop: rg -> replica CS (pa_power) -> rd -> MPC (folded CG) -> rg. MPM sources 26 x I(MPD) = 2.6 mA into rd, MNF sinks 0.1 mA at rg: the replica carries 2.5 mA.} -700 -1100 0 0 0.25 0.25 {}
+T {Loop: rg -> replica CS (pa_power) -> rd -> MPC (folded CG) -> rg. MPM sources 28.3 x I(MPD) = 2.83 mA into rd, MNF sinks 0.1 mA at rg: the replica carries 2.73 mA (N = 11, Iq 30 mA).} -700 -1100 0 0 0.25 0.25 {}
 T {Dominant pole at rg (CBPS + CBDRV, 10 pF); rd is low-impedance (1/gm of MPC). PM 80 deg, UGF 68-109 MHz over the five corners (benches/bias_loop.sp).} -700 -1070 0 0 0.25 0.25 {}
 C {iopin.sym} -660 -1000 0 0 {name=p1 lab=vdd sim_pinnumber=1}
 C {iopin.sym} -660 -970 0 0 {name=p2 lab=vss sim_pinnumber=2}
@@ -382,8 +382,8 @@ vc = vdd - Vsg(MPD) >= 0.51 V leaves the
 nmos legs their headroom at 1.7 V} -300 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 150 0 0 {name=MPM
 l=1u
-w=780u
-ng=156
+w=850u
+ng=170
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -395,7 +395,7 @@ C {lab_pin.sym} 220 210 0 1 {name=l86 sig_type=std_logic lab=rd}
 C {lab_pin.sym} 180 150 0 0 {name=l87 sig_type=std_logic lab=vc}
 N 220 150 320 150 {lab=vdd}
 C {lab_pin.sym} 320 150 0 1 {name=l88 sig_type=std_logic lab=vdd}
-T {26 x MPD: 2.6 mA into rd = 2.5 mA replica
+T {28.3 x MPD: 2.83 mA into rd = 2.73 mA replica
 + 0.1 mA fold; Vsd = Vsd(MPD) since rd = pa} 400 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 330 0 0 {name=MPC
 l=0.45u
@@ -504,3 +504,95 @@ C {lab_pin.sym} 3300 130 0 1 {name=l111 sig_type=std_logic lab=rg}
 C {lab_pin.sym} 3300 190 0 1 {name=l112 sig_type=std_logic lab=vg_drv}
 T {Rb 2.0 k to M1's gate (0.5 pF + match_in);
 no cap on the gate side of either Rb} 3270 220 0 0 0.2 0.2 {}
+T {Wire loads (DR17), until the cell is drawn: the kit's cparasitic to vss on each net that a wire will join.
+Plan: the cell about 200 x 120 um beside the middle of the power stage's row (the replica's rg and rd lines run along that row,
+pa_power's own); the driver about 300 um away across the interstage. C = a x W x L + f x 2 (L + W) over substrate, a and f from
+the kit's magic extraction rules (libs.tech/magic/ihp-sg13g2-extract.tech, 'Parasitic capacitance values'): Metal2 18.2 aF/um2
++ 34.8 aF/um of edge, Metal3 12.0 + 31.4 (about 0.09 fF per um of a 1 um Metal2 or 2 um Metal3 line). Neighbours at minimum
+space add up to 70 aF/um a side (not counted).} -700 560 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} -500 800 0 0 {name=CWRG
+model=cparasitic
+C=22f
+spiceprefix=X
+}
+N -500 770 -500 750 {lab=rg}
+C {lab_pin.sym} -500 750 0 1 {name=l113 sig_type=std_logic lab=rg}
+N -500 830 -500 850 {lab=vss}
+C {lab_pin.sym} -500 850 0 1 {name=l114 sig_type=std_logic lab=vss}
+T {CWRG: rg, the loop's high-impedance node: MPC, MNFC and MSRG drains, both Cb plates and both Rb heads, about
+200 um of 1 um Metal2 in the cell, and 50 um to the power row's rg line: 250 um of 1 um Metal2, 22 fF (beside Cb's 10 pF).} -420 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -500 950 0 0 {name=CWRD
+model=cparasitic
+C=15f
+spiceprefix=X
+}
+N -500 920 -500 900 {lab=rd}
+C {lab_pin.sym} -500 900 0 1 {name=l115 sig_type=std_logic lab=rd}
+N -500 980 -500 1000 {lab=vss}
+C {lab_pin.sym} -500 1000 0 1 {name=l116 sig_type=std_logic lab=vss}
+T {CWRD: rd, the replica's drain (2.8 mA): MPM's drain strap across its fingers and MPC's source, 120 um, and 50 um
+to the power row's rd line: 170 um of 2 um Metal3, 15 fF (the loop's second pole, beside MPM's drain junction).} -420 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -500 1100 0 0 {name=CWVC
+model=cparasitic
+C=22f
+spiceprefix=X
+}
+N -500 1070 -500 1050 {lab=vc}
+C {lab_pin.sym} -500 1050 0 1 {name=l117 sig_type=std_logic lab=vc}
+N -500 1130 -500 1150 {lab=vss}
+C {lab_pin.sym} -500 1150 0 1 {name=l118 sig_type=std_logic lab=vss}
+T {CWVC: vc, the mirror's gate line: MPD, MPB, MPM, MPC and MPOFF gates and the four trim switches' drains,
+about 250 um of 1 um Metal2: 22 fF.} -420 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -500 1250 0 0 {name=CWIR
+model=cparasitic
+C=18f
+spiceprefix=X
+}
+N -500 1220 -500 1200 {lab=iref}
+C {lab_pin.sym} -500 1200 0 1 {name=l119 sig_type=std_logic lab=iref}
+N -500 1280 -500 1300 {lab=vss}
+C {lab_pin.sym} -500 1300 0 1 {name=l120 sig_type=std_logic lab=vss}
+T {CWIR: iref, the nmos legs' gate line: reference, fixed and trim legs, fold sink and MSREF, about 200 um of
+1 um Metal2: 18 fF (the pin's run from the pad is the top level's).} -420 1220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -500 1400 0 0 {name=CWEB
+model=cparasitic
+C=13f
+spiceprefix=X
+}
+N -500 1370 -500 1350 {lab=enb}
+C {lab_pin.sym} -500 1350 0 1 {name=l121 sig_type=std_logic lab=enb}
+N -500 1430 -500 1450 {lab=vss}
+C {lab_pin.sym} -500 1450 0 1 {name=l122 sig_type=std_logic lab=vss}
+T {CWEB: enb to the gates of MSREF, MSRD and MSRG across the cell, about 150 um of 1 um Metal2: 13 fF.} -420 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -500 1550 0 0 {name=CWGD
+model=cparasitic
+C=26f
+spiceprefix=X
+}
+N -500 1520 -500 1500 {lab=vg_drv}
+C {lab_pin.sym} -500 1500 0 1 {name=l123 sig_type=std_logic lab=vg_drv}
+N -500 1580 -500 1600 {lab=vss}
+C {lab_pin.sym} -500 1600 0 1 {name=l124 sig_type=std_logic lab=vss}
+T {CWGD: vg_drv (g1), the feed from RBDRV past the interstage to the driver's gate line, about 300 um of 1 um
+Metal2 (DC only): 26 fF, at the driver's gate (the driver's own line and input feed are its CWG).} -420 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -500 1700 0 0 {name=CWGP
+model=cparasitic
+C=5f
+spiceprefix=X
+}
+N -500 1670 -500 1650 {lab=vg_ps}
+C {lab_pin.sym} -500 1650 0 1 {name=l125 sig_type=std_logic lab=vg_ps}
+N -500 1730 -500 1750 {lab=vss}
+C {lab_pin.sym} -500 1750 0 1 {name=l126 sig_type=std_logic lab=vss}
+T {CWGP: vg_ps (g3), the feed from RBPS to the power row's g line beside the cell, about 60 um of 1 um Metal2: 5 fF.} -420 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -500 1850 0 0 {name=CWVDD
+model=cparasitic
+C=25f
+spiceprefix=X
+}
+N -500 1820 -500 1800 {lab=vdd}
+C {lab_pin.sym} -500 1800 0 1 {name=l127 sig_type=std_logic lab=vdd}
+N -500 1880 -500 1900 {lab=vss}
+C {lab_pin.sym} -500 1900 0 1 {name=l128 sig_type=std_logic lab=vss}
+T {CWVDD: vdd, the cell's rail to the pmos sources, about 200 um of 5 um Metal3: 25 fF (to vss, a small decoupling).
+vss: no load, the substrate is at vss. Local nodes (pa, x0, xf, yfix, nfix, yt*, nt*): device to device, under 1 fF each.} -420 1820 0 0 0.2 0.2 {}

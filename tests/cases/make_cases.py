@@ -8,6 +8,8 @@ Writes (each file's first line names this generator):
   netlist/              a tiny top level and four leaf cells for the node mapping
   rapp_sweep/           a whole pa_sweep run (plan + windows) of a memoryless
                         Rapp-like amplifier with gain expansion, known compression
+  stage_sweep/          rapp_sweep's amplifier with per-stage node waves of known
+                        compression, mean, trough and coil currents (DR13-DR18)
   no_compression/       a sweep of a linear amplifier (never compresses)
   bad_*/                sweep runs with one fault each (grid, cycles, node, empty,
                         plan line, NaN)
@@ -308,7 +310,93 @@ def expected_sweep():
     lerp = lambda k: a[k] + t * (b[k] - a[k])   # noqa: E731
     return dict(gain_lin_db=glin, pin_op1db_dbm=lerp("pin"), op1db_dbm=lerp("pout"),
                 pae_op1db_pct=lerp("pae"), hd2_op1db_dbc=b["hd2"], hd3_op1db_dbc=b["hd3"],
-                a1_at_step=b["a1"], step_pin=b["pin"])
+                a1_at_step=b["a1"], step_pin=b["pin"], step_gain_db=b["gain"])
+
+
+# ------------------------------------------------------------- stage case
+# The nodes of the two stages in the tiny netlist: driver rfin -> xdut.dd, power stage
+# xdut.gps -> xdut.dps. Per step, each stage's f0 gain falls by a known amount (dB) and the
+# means move with Pin; every other node is as in rapp_sweep.
+DRV_GAIN, IS_RATIO, PS_GAIN = 4.0, 0.5, 3.0
+VCG_RF = 0.02          # f0 on the power stage's cascode-gate line, V peak, at every step
+COIL_RIPPLE = 0.004    # f0 and 2f0 ripple on the coil currents, A peak
+
+
+def drv_comp_db(pin):
+    return 0.3 * max(0.0, (pin + 8.0) / 6.0) ** 2
+
+
+def ps_comp_db(pin):
+    return 0.8 * max(0.0, (pin + 12.0) / 10.0) ** 3
+
+
+def stage_dc(pin):
+    """Means at a step: (mid of the power stage, mid of the driver, power-stage gate,
+    driver coil current, power-stage coil current)."""
+    x = (pin + 20.0) / 24.0
+    return 0.75 - 0.2 * x, 0.70 - 0.05 * x, 0.45 + 0.1 * x, 0.010 + 0.002 * x, 0.030 + 0.04 * x
+
+
+def stage_amplitudes(pin):
+    """f0 amplitudes (V, peak) of rfin, xdut.dd, xdut.gps, xdut.dps at a step."""
+    a_in = drive(pin)
+    a_dd = DRV_GAIN * a_in * 10 ** (-drv_comp_db(pin) / 20)
+    a_g = IS_RATIO * a_dd
+    return a_in, a_dd, a_g, PS_GAIN * a_g * 10 ** (-ps_comp_db(pin) / 20)
+
+
+def stage_window(path, t0, pin_dbm, boost_db=0.0):
+    """A window of rapp_sweep's amplifier whose stage nodes are pure cosines of zero phase
+    at the window's start (the trough falls on a sample), plus the coil current columns."""
+    t = grid(t0)
+    th = theta(t, t0)
+    rf = amp(drive(pin_dbm) * np.cos(th)) * 10 ** (boost_db / 20)
+    a1 = analytic_harmonics(pin_dbm, boost_db)[0]
+    mid_ps, mid_drv, g_dc, i_drv, i_ps = stage_dc(pin_dbm)
+    a_in, a_dd, a_g, a_d = stage_amplitudes(pin_dbm)
+    waves = {"rfin": a_in * np.cos(th), "xdut.dd": 1.9 - a_dd * np.cos(th),
+             "xdut.gps": g_dc + a_g * np.cos(th), "xdut.dps": 1.9 - a_d * np.cos(th),
+             "xdut.xps.mid": mid_ps - 0.1 * a_g * np.cos(th),
+             "xdut.xdrv.mid": mid_drv - 0.1 * a_in * np.cos(th),
+             "xdut.vcgp": 1.2 + VCG_RF * np.cos(th + 0.5)}
+    ripple = COIL_RIPPLE * (np.cos(th + 0.4) + 0.5 * np.cos(2 * th))
+    names = ["ta", "rfout", "isup", "iref", "ild", "ilsh"]
+    cols = [t, rf, supply_mean(a1) + 0.02 * np.cos(2 * th + 0.7), np.full_like(t, IREF),
+            i_drv + ripple, i_ps + ripple]
+    for k, node in enumerate(node_order()):
+        d, r = NODE_WAVES[node]
+        names.append(f"s{k}")
+        cols.append(waves[node] if node in waves else d + r * abs(a1) * np.cos(th))
+    write_window(path, names, cols)
+
+
+def write_stage_sweep(root):
+    os.makedirs(root, exist_ok=True)
+    windows, t0 = [], 100e-9
+    for pname, pins in (("coarse", COARSE), ("fine", FINE)):
+        for k, pin in enumerate(pins):
+            f = f"{pname}_{k:02d}.dat"
+            boost = COARSE_DUP_BOOST_DB if (pname == "coarse" and pin in FINE) else 0.0
+            stage_window(os.path.join(root, f), t0, pin, boost)
+            windows.append((pname, k, pin, f))
+            t0 += 100e-9
+    with open(os.path.join(root, "sweep_plan.txt"), "w") as fh:
+        fh.write(plan_text(windows, extra=("column = ild", "column = ilsh")))
+
+
+def expected_stage():
+    """Expected stage figures of stage_sweep: at the compression step of rapp_sweep's curve
+    (the same amplifier), against the lowest step."""
+    exp = expected_sweep()
+    p, low = exp["step_pin"], min(COARSE + FINE)
+    mid_ps, mid_drv, g_dc, i_drv, i_ps = stage_dc(p)
+    a_g = stage_amplitudes(p)[2]
+    return dict(amp_comp_db=exp["gain_lin_db"] - exp["step_gain_db"],
+                drv_comp_db=drv_comp_db(p) - drv_comp_db(low),
+                ps_comp_db=ps_comp_db(p) - ps_comp_db(low),
+                idc_drv_ma=1e3 * i_drv, idc_ps_ma=1e3 * i_ps,
+                mid_ps_rest_v=stage_dc(low)[0], mid_drv_rest_v=stage_dc(low)[1],
+                vd3_f0_v=stage_amplitudes(p)[3], g3_min_v=g_dc - a_g, vcg_rf_v=VCG_RF)
 
 
 def expected_stress(a1):
@@ -431,6 +519,12 @@ def write_all(out):
     with open(os.path.join(out, "rapp_sweep", "expected.txt"), "w") as fh:
         fh.write(GEN + "\n* expected figures of rapp_sweep (analytic curve at the step grid)\n")
         for k, v in expected_sweep().items():
+            fh.write(f"{k} = {v:.6f}\n")
+
+    write_stage_sweep(os.path.join(out, "stage_sweep"))
+    with open(os.path.join(out, "stage_sweep", "expected.txt"), "w") as fh:
+        fh.write(GEN + "\n* expected stage figures of stage_sweep (window at compression)\n")
+        for k, v in expected_stage().items():
             fh.write(f"{k} = {v:.6f}\n")
 
     # a linear amplifier: never compresses by 1 dB

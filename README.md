@@ -3,11 +3,14 @@
 Piaro is a 4.8 GHz two-stage cascode class-AB power amplifier on IHP SG13G2 for the transmitter of
 an industrial wireless sensor chip: one supply of 1.7 to 2.1 V, -40 to 105 C, at least 13 dBm of
 output 1 dB compression into 50 ohm at every corner. Its common-source gates are set by a replica
-bias (1/12 of the power stage, with trim), its cascode gates by a supply-tracking rppd divider,
-and the power stage's drain has a series 2f0 short and a parallel 3f0 open.
+bias (1/11 of the power stage, with trim), its cascode gates by supply-tracking rppd strings on a
+foot of two diode-connected hv nmos (pa_cgdiv), and the power stage's drain has a series 2f0 short
+and a parallel 3f0 open.
 
-This is the first cut: the whole amplifier as transistors, every row of the specification measured
-by a bench at every corner. Nothing is drawn yet; the Verilog-A model and the datasheet follow.
+The whole amplifier is transistors, every row of the specification measured by a bench at every
+corner. The power stage is re-sized from a sizing study and drawn (Magic Tcl), and the sign-off
+simulates its extraction with its straps' resistance; the results below are still the first cut's.
+The Verilog-A model and the datasheet follow.
 
 ```
             vdd ─┬──────────────┬──────────────────────────┬───────────────┐   (80 pF + 60 pF/1 ohm to vss)
@@ -16,16 +19,28 @@ by a bench at every corner. Nothing is drawn yet; the Verilog-A model and the da
                  │  pa_driver           │                │  pa_power (+ replica) │   [2f0 trap L2+C2 to vss]
         vg_drv ──┘        vcg_drv       │       vg_ps ───┘        vcg_ps       │
  iref ─[pa_bias: reference mirror, trim t2..t0, en, replica loop, Rb/Cb]── vg_drv, vg_ps
- vdd ──[pa_cgdiv: supply-tracking rppd divider, en switches, RF bypass]── vcg_drv, vcg_ps
+ vdd ──[pa_cgdiv: rppd strings on two-diode hv feet, en switches, RF bypass]── vcg_drv, vcg_ps
 ```
 
 `.subckt piaro vdd vss rfin rfout iref en t2 t1 t0`: iref takes 100 uA from a source at the supply;
 en is a CMOS level (low turns everything off); t2 t1 t0 trim the bias, mid-code 100 untrimmed.
 
-## Results
+## Blocks
 
-Schematic, all five corners: the sign-off run `signoff run signoff/piaro.toml -j 8` that `.ci/run`
-made on a clean clone of the design as committed (2026-12-22; verdict SIGNOFF OPEN). The table is
+| block | devices | source |
+|---|---|---|
+| pa_power | M3: 22 separately instanced sg13_lv_nmos units of 80u/0.13u (16 fingers), 1760u; M4: sg13_hv_nmos 200u/0.45u (20 fingers), m = 22, 4400u; replica: 2 M3 units under 2 M4 units (N = 11, 2.73 mA at Iq = 30 mA) | `xschem/pa_power.sch`; drawn in `layout/pa_power.tcl`, straps in `spice/pa_power_straps.spice` |
+| pa_driver | M1: 5 of the same 80u units (400u); M2: sg13_hv_nmos 200u/0.45u, m = 5; Iq 6.8 mA | `xschem/pa_driver.sch` |
+| pa_bias | all hv: self-cascoded nmos reference from iref with 16 + 4/2/1 trim legs, pmos mirror into rd, folded pmos common gate from rd to rg, 10 pF at rg, an rppd Rb of about 2 kohm to each CS gate | `xschem/pa_bias.sch` |
+| pa_cgdiv | all hv: one string a stage from vdd through a pmos head switch, Rt, the line, Rb, to two diode-connected hv nmos in series (power stage: Rt 550 ohm, Rb 41 ohm, foot 120u/0.45u each; driver: R times 3, widths over 3); vcg_ps 1.59-1.70 V over the corners; 40 pF and 1 ohm on the power stage's line, 13 pF and 5 ohm on the driver's; en low pulls both lines to vss | `xschem/pa_cgdiv.sch` |
+| networks | input high-pass L-section with a 115 ohm gate shunt; interstage Ld 0.56 nH, Cc 3 pF, 32 ohm + 2.8 pF damping; termination Lsh 0.21 nH, trap L2 0.126 nH, tank L3 0.15 nH, C2 and C3 on their formulas; L-match Lm 0.47 nH, Cp 1.42 pF; load line about 9 ohm; 80 pF and 60 pF/1 ohm from vdd to vss | `spice/networks.spice`, `spice/piaro.spice` |
+
+## Results (schematic, first cut, CI run)
+
+Schematic, all five corners, first cut (24 + 2 M3 units of 40u, M4 150u a unit, plain-ratio
+divider); the re-sized design's run replaces it. The run is the sign-off run
+`signoff run signoff/piaro.toml -j 8` that `.ci/run` made on a clean clone of the first cut as
+committed (2026-12-22; verdict SIGNOFF OPEN). The table is
 printed by `python3 tools/results_table.py` from that run's build/signoff/piaro/spec/values.csv.
 The supply reaches the chip through a 0.5 nH bond wire in every bench.
 
@@ -47,24 +62,35 @@ The supply reaches the chip through a 0.5 nH bond wire in every bench.
 | drain impedance at 2f0, ohm (<= 3, own row) | 0.6342 | 1.273 | 1.374 | 1.375 | 1.273 |
 
 Corners: tt (1.9 V, 27 C); ss_hot (1.7 V, 105 C, passives wcs); ss_cold (1.7 V, -40 C, bcs);
-ff_cold (2.1 V, -40 C, bcs); ff_hot (2.1 V, 105 C, wcs). Every binding row but the model's is met at tt. The rows
-missed at some corner are listed, with their worst figure and reason, in `signoff/pending`; the
-parts of the specification not built yet (drawn core, extraction, model, datasheet) are listed
-there too. Plots (schematic, tt): `docs/plots/sweep_tt.png` (`make sweep`) and
-`docs/plots/stab_tt.png` (`make stab`).
+ff_cold (2.1 V, -40 C, bcs); ff_hot (2.1 V, 105 C, wcs). In the first cut every binding row but the
+model's is met at tt. The rows missed at some corner are listed, with their worst figure and
+reason, in `signoff/pending`; the parts of the specification not built yet are listed there too.
+The answer to each finding of the design review is in the review table, `doc/design_review.rst`.
+Plots (schematic, first cut, tt): `doc/plots/sweep_tt.png` (`make sweep`) and
+`doc/plots/stab_tt.png` (`make stab`); the drawn power stage (layout, its row of 26 columns):
+`doc/plots/pa_power_layout.png` (`make layout-plot`).
 
 ## Set-up
 
-On a machine with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem and `signoff`:
+On a machine with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, Netgen, KLayout and `signoff`:
 
     make sim CORNER=tt      # pa_sweep at one corner: the compression steps as a table, then the figures
-    make check              # the tests, then the sign-off at all five corners (this is CI's command)
+    make check              # the tests, the build, then the sign-off of the amplifier at all five
+                            # corners and of the drawn power stage (this is CI's command)
 
 Both bring their own Python packages (`requirements.txt`, into build/venv). Further targets:
 `make sweep` (the power sweep from -30 dBm of input past compression: CSV in build/, PNG in
-docs/plots/), `make stab` (S-parameters and Mu, CSV and PNG), `make netlists` (leaf cells from
-xschem into spice/cells/, and the stress-scan node list of the benches). `make lvs pex` and
-`make model` do not exist yet (see `signoff/pending`).
+doc/plots/), `make stab` (S-parameters and Mu, CSV and PNG), `make netlists` (leaf cells from
+xschem into spice/cells/, and the stress-scan node list of the benches), `make layout` (the drawn
+power stage into build/layout/), `make lvs pex` (its drc, lvs and extraction:
+`signoff run signoff/pa_power.toml`), `make straps`, `make layout-plot`, `make build` (the
+netlists and the drawn power stage into build/, as CI builds them) and `make study` (the power
+stage's sizing study, not CI). `make model` does not exist yet (see `signoff/pending`).
+
+`signoff sim` or `signoff run` called directly needs the project's venv first on PATH, because the
+benches' posts run `python3 -m piaro...`: after `make venv`,
+
+    export PATH=$PWD/build/venv/bin:$PATH
 
 ## Sign-off
 
@@ -77,7 +103,9 @@ CI prints: it is not a sign-off.
 ## Layout of the repository
 
 `xschem/` leaf schematics; `spice/` top level (`piaro.spice`), networks, generated cell netlists;
-`benches/` ngspice decks (pa_sweep, pa_sp, pa_idle, bias_loop, pa_ac, and cgdiv_check for the
-divider alone); `piaro/` Python measurement (tones, sweep, stability, stress scan, idle);
-`signoff/` configuration, locked limits and pending list; `tests/` (cases/, faults/);
-`docs/` design notes, review table, plots; `tools/` netlister and the results table.
+`benches/` ngspice decks (pa_sweep, pa_sp, pa_idle, bias_loop, pa_ac, cgdiv_check for the
+divider, pa_power_ratio for the drawn cell); `piaro/` Python measurement (tones, sweep, stability,
+stress scan, idle); `layout/` the drawn power stage (Magic Tcl) and its plot; `study/` the sizing
+and divider studies (not CI); `signoff/` configurations, locked limits and pending list; `tests/`
+(cases/, faults/); `doc/` design notes, review table (`doc/design_review.rst`), plots; `tools/`
+netlister and the results table.

@@ -1,0 +1,369 @@
+# Piaro design notes
+
+Each design failure met while building Piaro, with its cause and its fix; the gain split per stage
+that the design review asks for (DR11); the power stage's sizing study (DR14); and the attempts at
+closing the corners. Each figure says whether it is schematic, extracted or model and names the run
+that made it:
+
+- "signoff run" or "CI run": `signoff run signoff/piaro.toml` of the first cut (all five corners,
+  30 mismatch samples), made by `.ci/run` on a clean clone;
+- "signoff sim BENCH --corner C": one bench of `signoff/piaro.toml` at one corner;
+- `make study`: `signoff sim study/study.toml ps_study --corner C`, the power stage alone with its
+  drain network and a stepped load; `cgdiv_study` is the divider alone in the same file;
+- cgdiv_check: `benches/cgdiv_check.sp`, pa_cgdiv driving the gates of both stages, at the corner;
+- `make lvs`, `make pex`: `signoff run signoff/pa_power.toml` (drc and lvs, pex) of the drawn
+  power stage.
+
+## The first cut in brief
+
+Schematic; superseded by the re-sized power stage, driver and divider below.
+
+| block | devices | reason |
+|---|---|---|
+| pa_power | M3: 24 lv units of 40u/0.13u (8 fingers); M4: hv 150u/0.45u, m = 24; replica: 2 lv units under hv 150u, m = 2 (N = 12) | M3 and the replica from the same unit cell (DR5); M4 one cascode unit over each M3 unit |
+| pa_driver | M1: 8 lv units (a third of M3); M2: hv 150u, m = 8 | the replica's current density, 10 mA |
+| pa_bias | all hv; self-cascoded nmos reference from iref with 16+4/2/1 trim legs, pmos mirror 26x into rd, folded pmos CG from rd to rg, Cb 10 pF, Rb 2 kohm to each CS gate | loop gain 64-68 dB, phase margin about 80 deg at every corner |
+| pa_cgdiv | all hv; two rppd strings (5.0 and 6.97 kohm) with pmos head switches, k = 0.90; 40 pF and 1 ohm on the power stage's line, 13 pF and 5 ohm on the driver's | each line's RC within 20 ns (DR12) |
+| networks | Lsh 0.326 nH, trap L2 0.196 nH + C2 on its formula, tank L3 0.15 nH + C3 on its formula, L-match Lm 0.5 nH, Cp 1.24 pF, Cb 5 pF; input high-pass L-section with a 115 ohm gate shunt; interstage Ld 0.56 nH, Cc 3 pF, damping 32 ohm + 2.8 pF at the power-stage gate | drain capacitance 1.5 pF (measured), load line about 11 ohm |
+| supply | 80 pF undamped and 60 pF through 1 ohm from vdd to vss | the RF ground of Lsh and Ld behind a 0.5 nH bond wire |
+
+## Failures met in the first cut, cause and fix
+
+1. **The hv cascode had no gain at 4.8 GHz.** A single 3600u sg13_hv_nmos passed only 19 mA of
+   fundamental into a 12 ohm load from a 0.6 V gate swing, where it passed 105 mA at 0.48 GHz.
+   Cause: the kit's sg13_hv_nmos model (without rfmode) carries a fixed gate resistance of 35 ohm
+   (rgo) per device, whatever its width and fingers; with 4 pF of gate this is a pole near 1 GHz
+   (its Y21 fell from 0.42 S at 0.1 GHz to 0.10 S at 3.2 GHz). Fix: every RF hv device is split into
+   150u units with m (M4 m = 24, M2 m = 8, replica CG m = 2); Y21 is flat to 3 GHz and 5 % down at
+   10 GHz. Runs: scratch AC runs of the device alone (Y21 against frequency, one and 24 devices).
+2. **OP1dB and PAE lost to the cascode-gate line.** With the plan's 3 ohm series resistor and a
+   13 pF bypass at M4's gate, OP1dB at tt was 1 dB lower and PAE 2 points lower than with a stiff
+   gate. Cause: M4's gate carries about half of its drain current at f0; the gate line's impedance
+   adds to the source impedance of the cascode, the mid node swings and M3 leaves saturation early.
+   Fix: the power stage's line has 40 pF (0.8 ohm) and a 1 ohm damping resistor; the driver's
+   13 pF and 5 ohm (20 ohm cost 1 dB of gain). Mu stays above 1 (pa_sp).
+3. **The cascode gate was too low for the hv device at 1.7 V.** With k = 0.85 the mid node sat at
+   0.5 V at ss_hot and the stage compressed on the cascode. Cause: sg13_hv_nmos needs about 1 V of
+   Vgs at the quiescent current. Fix (partial): k = 0.90. The slow corners still miss OP1dB and
+   PAE (below), and k = 0.90 puts M3's drain-gate voltage at 1.53 V at ff_hot (stress_lv).
+4. **The 3f0 open was only 15 ohm.** Cause: L2 and Lsh were first set for a 0.9 pF drain; the
+   drain with M4 in place measures 1.5 pF (AC at the drain, cascode gate on its line). Fix: Lsh and
+   L2 from the formulas with Cd = 1.5 pF: |Z(3f0)| = 18 ohm, |Z(2f0)| = 0.6 ohm, |Z(f0)| = 10.6 ohm
+   (pa_ac at tt). The coils' Q of 10 bounds the 3f0 open near 20 ohm.
+5. **A small-signal optimum starved the power stage.** A coupling capacitor of 0.76 pF chosen for
+   S21 alone formed a divider with M3's 2.4 pF gate, so the driver compressed first (OP1dB 11.4 dBm
+   at tt). Fix: Cc = 3 pF fixed, the input and interstage tuned around it.
+6. **Mu fell to 0.88 at 4.5 GHz at ff_cold.** Cause: the RF on vdd. The bond wire (0.5 nH) with a
+   40 pF on-chip bypass left enough RF on vdd to close a loop from the power stage's drain, through
+   Lsh and the driver's Ld, back to the power-stage gate (the case of the second review: the output
+   network's RF ground was the vdd pin). With an ideal supply Mu was 1.01. Fix: 80 pF undamped at
+   the coils' returns (0.4 ohm at f0): Mu >= 1.011 at all five corners (signoff sim pa_sp at each
+   corner). A 5 ohm, 20 pF filter on the driver's supply also cured it, but cost 1.7 dB of gain at
+   ss_hot (15.7 dB, under the limit). All benches drive vdd through the bond wire.
+7. **The replica loop could not be a source follower.** Cause: an hv follower's Vgs puts rd at
+   1.34-1.71 V, above the pmos mirror's headroom at the slow corners, and an lv level shift left the
+   replica's cascode in triode at ff_hot. Fix: a folded pmos common gate from rd to rg, with rd held
+   near vdd by the pmos self-cascode (pa_bias).
+8. **The reference mirror moved Iq by -2.8 % to +1.3 % over corners.** Cause: channel-length
+   modulation of the legs against the diode (about 6 %/V), then, with one shared cascode, the trim
+   switches' drop on bottom devices in triode (Iq -8 %). Fix: self-cascoded reference and legs, one
+   cascode a leg with its switch above it. Iq now 29.56-30.24 mA over the corners (signoff run).
+9. **The hv pmos reference left the nmos legs under 0.4 V at ss_cold.** Cause: 1.5 V of Vsg at
+   L = 2u. Fix: L = 1u with a weak-inversion top device (vc >= 0.51 V).
+10. **The first pa_cgdiv was too slow (22.9 ns to 63 % at ss_hot) and its k moved with corner.**
+    Cause: the cascode gates' load and the wcs corner were not counted, and narrow head switches
+    were 1.5 % of the string. Fix: shorter strings, wider switches (k 0.847-0.852 over corners at
+    k = 0.85; now 0.90), 10u pull-downs (lines under 50 mV 14-38 ns after en falls).
+11. **Benches and tools.** (a) xschem read the shell's PDK (sky130A) and wrote nothing: the
+    netlister sets PDK=ihp-sg13g2; a missing symbol gave exit 0 with only an "IS MISSING" comment:
+    the netlister fails on it; xschem without -q waits for input: always -q. (b) In the pa_sweep
+    deck, `let rfout = ...` overwrote the node vector rfout of the plot, so every later window read
+    the first one: the load node is `out` and the node iref is copied before its window is cut.
+    ngspice's `if` compares strings as vectors: the pass is a number. (c) wrdata's default 9 digits
+    blurred the time column at 3 us beyond the uniform-grid check: `set numdgt=15`. (d) A deck that
+    starts with a title line cannot be `.include`d (the title is read as an element).
+
+## Misses of the first cut (attempt 1 of 3)
+
+Schematic, CI run. The sizing study and the divider below are the next attempt; its runs go under
+"Closing the corners (attempts)".
+
+- **op1db and pae at ss_hot and ss_cold** (signoff run: 7.1 dBm and 5.3 % at ss_hot, 10.8 dBm and
+  11.0 % at ss_cold; limits 13 dBm and 18 %). The stage compresses softly from the lowest step:
+  the mid node swings as much as M3's gate (window analysis of the ss_hot fine pass), because at
+  1.7 V and the slow hv threshold M4 has too little gate overdrive (vcg = 1.53 V, mid 0.5 V at rest),
+  and the driver's output is mostly spent in the 32 ohm damping. Attempt 1: k 0.85 to
+  0.90 and the stiff cascode-gate line; result above. A probe of k = 0.95 on a copy (not kept; it
+  raises the ff_hot stress further) gave 8.9 dBm and 7.2 % at ss_hot (signoff sim pa_sweep
+  --corner ss_hot): gate overdrive alone does not close the gap. A single power stage with an
+  ideal gate drive and an ideal 12 ohm load reached about 12 dBm at the drain at ss_hot with 24
+  cascode units and about 14.5 dBm with 48 (scratch transient at ss_hot), at 2.5 dB less gain: the
+  next attempts are a wider cascode with more driver gain, and a load line set for the slow corners.
+- **stress_lv at ff_hot** (1.528 V, M3 drain to gate, limit 1.5 V): M3's drain rises to about
+  vcg - Vth(M4) while its gate swings low at compression; the ff hv threshold at 105 C is the lowest.
+  k = 0.90 is the cause; the slow corners want it higher. A divider that is not a pure ratio of vdd
+  (or a Vth-tracking cascode gate) is the candidate for the next attempt.
+
+## Gain split per stage (DR11)
+
+First cut, schematic, CI run: the pa_ac bench (small signal at 4.8 GHz, power into and out of each
+block; coil losses from their branch currents):
+
+| corner | input match loss | driver gain | interstage loss | power-stage gain | output network loss | S21 |
+|---|---|---|---|---|---|---|
+| tt | 12.8 | 25.7 | 12.5 | 22.5 | 1.44 | 21.3 |
+| ss_hot | 10.6 | 21.5 | 11.3 | 19.6 | 1.52 | 17.4 |
+| ss_cold | 15.2 | 29.1 | 13.3 | 24.3 | 1.39 | 23.2 |
+| ff_cold | 17.6 | 32.0 | 13.9 | 25.3 | 1.39 | 24.1 |
+| ff_hot | 11.1 | 22.6 | 11.7 | 20.4 | 1.52 | 18.4 |
+
+All in dB, from the CI run (build/signoff/piaro/spec/pa_ac/CORNER/run.log). The stages' power
+gains are large because their gates are nearly pure capacitance; the resistors that set the real
+part of each gate (the 115 ohm shunt at M1, DR10, and the 32 ohm damping at M3, without which Mu
+falls below 1: the planted fault ps_gate_undamped) take most of the power delivered to each gate,
+and they are what "input match loss" and "interstage loss" count. The output network, the only one
+that carries the output power, costs 1.4-1.5 dB (Q = 10 coils; Lsh alone, a shunt of 9.8 ohm
+reactance, is about 0.5 dB of it). The spread of S21 over corners, 17.4 to 24.1 dB, is the
+active gain's; the damping tracks neither temperature nor process.
+
+## Power-stage sizing study
+
+The power stage alone, at its corners, over M3, M4, the load line and the cascode-gate voltage
+(DR13, DR14, DR15, DR20). Schematic, `make study`; M3 and M4 are written there as units of 40u of
+M3 with W4U of M4 above each, in one instance with m.
+
+- **Drain capacitance.** Cd = 0.2 pF + 0.36 fF per um of M4 (measured). Lsh and L2 follow it, and
+  the Q = 10 shunt's loss grows with R*Cd (DR20).
+- **The cascode gate is the dominant lever at ss.** At ss_hot with 32 units of 40u, M4 150u a unit
+  and 11 ohm: vcg 1.65 V gives 13.5 dBm, 1.70 V gives 14.2 dBm at the stage's own 1 dB point.
+- **A wider M4 is the weaker lever.** 150-200u of M4 per 40u of M3 costs 0.3-0.5 dB more network
+  loss, more DC, and a deeper gate trough at ff_hot (lv stress). More units is the better lever.
+- **With vcg per corner from the divider** (M4 100u a unit, 9 ohm load):
+
+| M3 | ss_hot: Pout at the 1 dB point | drain efficiency | DC | ff_cold: hv stress | ff_hot: lv stress |
+|---|---|---|---|---|---|
+| 40 units of 40u (1600u) | 13.41 dBm | 25.8 % | 73 mA | 3.58 V | 1.24 V |
+| 44 units of 40u (1760u) | 14.18 dBm | 28 % | 81 mA | 3.63 V (over 3.6) | 1.31 V |
+
+**Choice.** 1760u of M3 as 22 units of 80u and 4400u of M4 as 22 units of 200u, load about 9 ohm.
+Costs left open: DC at compression (70-80 mA at ss_hot) is over the plan's 55 mA for the power
+stage, so PAE at ss_hot is estimated at about 19 % (marginal); hv stress at ff_cold is about 3.6 V
+(borderline). Units of 80u keep pa_sweep's instance count near the first cut's (DR21).
+
+## Cascode-gate divider (pa_cgdiv)
+
+Each stage's line is an rppd string from vdd (hv pmos head switch, Rt, the line, Rb) on a foot of
+two diode-connected hv nmos (120u/0.45u each on the power stage's string, a third on the
+driver's): vcg = Vf + k (vdd - Vf). Power stage's string: Rt 550 ohm, Rb 41 ohm. vcg_ps is
+1.674 V at tt, 1.594 V at ss_hot, 1.659 V at ss_cold, 1.700 V at ff_cold and 1.628 V at ff_hot
+(schematic, cgdiv_check at each corner).
+
+12. **A one-diode foot could not put vcg in the window at every corner.** The window asks for
+    vcg_ps between about 1.58 and 1.72 V while vdd goes from 1.7 to 2.1 V. Cause: one diode plus
+    a ratio tracks the hv threshold, but too weakly; the ratio carries the rest of the level and
+    with it too much of vdd. Fix: two diode-connected hv nmos in series as the foot (cgdiv_study).
+13. **The foot's temperature drift cancels part of its process tracking.** The hv threshold falls
+    with temperature, so the hot corners sit low and the cold ones high: ss_hot is the lowest
+    (1.594 V), ff_cold the highest (1.700 V). Fix: the string's ratio (Rb against Rt) is set so
+    that both ends land in the window (cgdiv_check at the five corners).
+14. **Settling costs current.** At 1.7 V and ss the foot is nearly off and the line's source
+    resistance is about the head plus Rt. The 0.6 mA aim for the cell needs Rt of about 1000 ohm,
+    a 33 ns time constant against the 20 ns that a power step allows (DR12). Fix: Rt 550 ohm;
+    the cell draws 1.01 mA at ff_cold, and tau is at most 19.7 ns, |Z| at 4.8 GHz at most
+    0.87 ohm on the power stage's line and 2.6 ohm on the driver's (cgdiv_check at the five
+    corners).
+15. **Every corner of cgdiv_check read as 27 C.** Cause: a `.temp 27` in the deck overrode the
+    corner's temperature (ngspice keeps the last one). Fix: removed; the deck's opening says why it
+    has none.
+16. **The divider study stepped the wrong resistor.** Cause: a study parameter, the stepped
+    resistor's width, was scaled twice. Fix: scaled once, in `study/cgdiv_study.sp`.
+17. **The node between the foot's diodes floated with en low.** Its two diodes only hold it near
+    0 V (0.25 V 200 ns after en falls). Fix: pull-downs MZP and MZD (hv nmos, gate en_b), so that
+    both vcg lines and their feet go to vss with en low (DR7).
+
+## Drawn power stage (layout/pa_power.tcl)
+
+One row of unit columns in Magic Tcl, each an M3 unit with its M4 unit above, the replica's
+columns at mirrored places and a dummy at each end; checked by `make lvs` and `make pex`.
+
+18. **Via1 spacing (V1.b) in the first via arrays.** Cause: arrays placed off the rule's pitch.
+    Fix: the arrays are generated on the rule's pitch.
+19. **TopVia1 enclosure (TV1.d).** Fix: larger TopMetal1 pads under the TopVia1 cuts.
+20. **Drain-to-mid wiring capacitance.** The d strap over the mid fingers coupled the drain to
+    mid across M4. Fix: the d strap moved off the mid fingers (Via1 and Metal2 only on the half of
+    each stripe under its own Metal3 band); 334 fF of d to mid extracted at the 24-unit draft.
+21. **Gate-to-vss capacitance of the gate strap (277 fF).** Accepted and carried in the
+    extraction; Metal4 of vss right over the g line would have added 0.1 pF.
+22. **Magic stops a script at its first error and still exits 0** (its console reads the empty
+    stdin), so a broken script left the previous GDS in place. Fix: `make layout` removes its
+    outputs first and checks them after.
+
+## Crossing runs
+
+Each block's shortest bench (pa_sp, pa_idle, bias_loop, cgdiv_check, pa_power_ratio) once at the
+eight corners that the specification's ranges allow and the lock does not hold:
+`study/crossing.toml`, run by `make crossing` (mk/crossing.mk). The transistor extremes meet the
+other passive extreme (`_bcs`, `_wcs`), ff meets 1.7 V and ss meets 2.1 V. The file copies the
+lock's rows and the project's own for these figures: gain, mu, mu_band, iq_ps, bias_pm,
+replica_ratio, and the stretch row s11. It is a study, not a sign-off.
+
+Schematic cells with pa_power extracted, run `make crossing` (`signoff sim study/crossing.toml`,
+`--out build/h8/x`; table in build/h8/x.md):
+
+| corner | process, vdd, temp, passives | s21 dB | s11 dB | mu_min | mu_band_min | iq_ps mA | iq_drv mA | bias_pm deg | vcg_ps V | vcg_drv V | string mA | rc_ps / rc_drv ns |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_bcs | ss, 1.7 V, 105 C, bcs | 17.54 | -12.90 | 1.016 | 1.165 | 29.79 | 6.86 | 79.1 | 1.604 | 1.604 | 0.221 | 14.7 / 14.4 |
+| ss_cold_wcs | ss, 1.7 V, -40 C, wcs | 22.12 | -10.95 | 1.014 | 1.081 | 29.66 | 6.86 | 76.9 | 1.654 | 1.654 | 0.094 | **21.0 / 20.7** |
+| ff_cold_wcs | ff, 2.1 V, -40 C, wcs | 22.63 | -10.36 | 1.014 | 1.082 | 30.28 | 7.00 | 76.2 | 1.677 | 1.677 | 0.894 | 10.4 / 10.2 |
+| ff_hot_bcs | ff, 2.1 V, 105 C, bcs | 18.20 | -12.36 | 1.015 | 1.167 | 30.35 | 6.99 | 78.4 | 1.657 | 1.657 | 1.077 | 9.0 / 8.8 |
+| ff_hot_1v7 | ff, 1.7 V, 105 C, wcs | 17.46 | -12.64 | 1.014 | 1.081 | 30.06 | 6.92 | 77.7 | **1.454** | **1.453** | 0.493 | 15.3 / 15.0 |
+| ff_cold_1v7 | ff, 1.7 V, -40 C, bcs | 22.75 | **-9.88** | 1.016 | 1.167 | 29.92 | 6.92 | 77.3 | **1.531** | **1.532** | 0.418 | 10.3 / 10.0 |
+| ss_cold_2v1 | ss, 2.1 V, -40 C, bcs | 23.09 | -10.52 | 1.016 | 1.167 | 30.07 | 6.95 | 77.6 | **1.882** | **1.883** | 0.535 | 9.7 / 9.5 |
+| ss_hot_2v1 | ss, 2.1 V, 105 C, wcs | 17.75 | -13.04 | 1.014 | 1.081 | 30.17 | 6.95 | 77.8 | **1.807** | **1.806** | 0.584 | 14.6 / 14.4 |
+
+Every block works at every crossing, and every row that these benches judge is met except the
+stretch row s11 (below). Gain is 16 dB or more (least 17.46 dB at ff_hot_1v7), mu is 1 or more,
+mu_band is 1.05 or more, iq_ps is within 25.5 to 34.5 mA, bias_pm is 45 deg or more, and the replica
+ratio is within 10.67 to 11.33. The margins are the same as at the lock's corners. Mu stays at
+1.014, held by the lossy output network at 13-15 GHz (DR19). mu_band is 1.081 at the wcs corners.
+iq_ps is 30.0 mA within 1.2 %. The ratio is 11.00 everywhere, because without mismatch the extracted
+cell's DC ratio is its geometry. For comparison, the lock's corners in the same benches give s11
+-9.91 dB at ff_cold, vcg_ps 1.594 to 1.700 V and rc_ps at most 20.0 ns (ss_hot). Schematic cells
+with pa_power extracted, run `signoff sim` of these five benches on a scratch copy of
+study/crossing.toml with the lock's five corners (build/h8/lockref.toml, build/h8/lockref).
+
+What misses or leaves its window (bold above):
+
+- **s11 (stretch row) misses at ff_cold_1v7: -9.88 dB against -10 dB.** The lock's ff_cold misses
+  it too (-9.91 dB), so the miss belongs to ff and cold, and the crossing adds only 0.02 dB.
+  Cause: not studied in these runs. Fix: none yet. It falls to the input match's tuning in
+  spice/piaro.spice, which is still in progress.
+- **The cascode gates leave the lock corners' window when supply and process cross.** The window
+  is about 1.58 to 1.72 V (DR15). vcg_ps is 1.454 V at ff_hot_1v7 and 1.531 V at ff_cold_1v7,
+  and 1.882 V at ss_cold_2v1 and 1.807 V at ss_hot_2v1. The driver's line follows within 2 mV.
+  Cause: the lock pairs ss with 1.7 V and ff with 2.1 V. There, the two-diode foot's threshold
+  tracking and the supply move vcg in opposite directions, and the string's ratio was set for
+  that. Crossed, the two add. These benches are small-signal and DC and still pass. What the
+  window guards is judged by pa_sweep, which is not run here: M3's headroom (op1db, pae) at ff
+  and 1.7 V, and M3's drain stress (stress_lv) at ss and 2.1 V. Fix: none yet. Next is pa_sweep
+  at ff_hot_1v7 and ss_cold_2v1.
+- **The divider's small-signal time constant is over DR12's 20 ns at ss_cold_wcs: 21.0 ns on the
+  power stage's line, 20.7 ns on the driver's.** Cause: at ss, -40 C and 1.7 V the foot is nearly
+  off (0.094 mA in both strings), so the line sees the head switch plus Rt, and wcs rppd raises
+  Rt. The lock's ss_cold has bcs rppd and reads 15.4 ns. DR12 is a review target, not a row.
+  Fix: none yet. A smaller Rt costs string current at ff, which already reaches 1.077 mA at
+  ff_hot_bcs, more than the 1.01 mA at the lock's ff_cold.
+
+## Closing the corners (attempts)
+
+The re-sized design on the extracted core (schematic cells, pa_power drawn and extracted with C
+only, its straps' resistance at its ports). Network studies ran the bench decks of a signoff run
+with the top's parameters changed (pa_sp and pa_ac in seconds, pa_sweep in about 12 minutes).
+
+23. **Gain at ss_hot with the extracted core: 13.4 dB** (signoff sim pa_sp --corner ss_hot; limit
+    16 dB). Gain split (pa_ac, ss_hot): input match 7.3 dB, driver 15.5, interstage 6.1, power
+    stage 13.4, output network 1.9. Cause: the 1760u gate of the re-sized power stage behind the
+    first cut's 32 ohm damping, and the 115 ohm gate shunt of the input match. Fix: the gate shunt
+    160 ohm (Lin 1.4 nH), the L-match retuned (Cp 1.42 to 0.8 pF, a 10-11 ohm load line instead
+    of 7), Lsh/L2 0.25/0.15 nH for the measured drain, Cc 2.5 pF; the damping 32 to 80 ohm
+    (notes 24, 25).
+24. **In-band instability at ff_cold once the damping rose: Mu 0.93 at 4.4 GHz** (pa_sp, damping 80
+    ohm). An ideal capacitor on the cascode-gate lines made it worse (0.87); an ideal one on vdd
+    cured it (Mu 1.016 at 12.9 GHz). Cause: Ld returned its RF to the same vdd node as Lsh, whose
+    circulating current (some 100 mA against 0.4 ohm of bypass) put f0 on vdd; through Ld it reached
+    the driver's drain and the power stage's gate. Fix: the driver's own supply vddd behind 3 ohm
+    with 40 pF. With it the amplifier's S-parameters are stable even without damping at the power
+    stage's gate (Mu at least 1.014 at the five corners), so the planted fault ps_gate_undamped,
+    which takes the damping out, is no longer caught by the mu row and stands on the pending list;
+    driver_supply_on_rail plants the slip that the mu row now catches (Mu 0.87 at ff_cold with 80
+    ohm of damping, 0.991 with 32 ohm; pa_sp with Ld on vdd).
+25. **pa_sweep's transient slows tenfold at some corners, with a damping that depends on the
+    corner.** 2 ns of the deck at -13 dBm (the extracted core; about 4.5 s a ns when it runs well):
+    at ff_hot 32 ohm and 300 ohm or none run at 42-60 s a ns, 50-80 ohm at 4.7-5.4; at ss_cold
+    32 ohm runs at 3.7, 50-80 ohm at about 70. The time step is held down by a ringing that the
+    50 ohm S-parameters do not show: Mu stays at least 1.014 at every corner with any damping, but
+    Mu holds only for a circuit with no poles of its own in the right half-plane, and the ringing
+    says this one may have them (not traced further in this issue). Attempts: Rdmp 80 ohm (the
+    sign-off run with it had pa_sweep complete at tt, ss_hot, ff_cold and ff_hot and not finish the
+    coarse pass at ss_cold in 20 minutes); 32 ohm (complete at tt, ss_hot, ss_cold, ff_cold; ff_hot
+    not past its coarse pass in 19 minutes; S21 at ss_hot 15.71 dB, under the 16 dB limit, PAE 15.2
+    %); 50 and 60 ohm (2 ns tests only: ff_hot fast, ss_cold slow). Kept: 80 ohm. pa_sweep at
+    ss_cold stands on the pending list. The mu row does not catch ps_gate_undamped (listed miss); a
+    transient check for self-ringing (a step into a quiet amplifier) is the next attempt.
+26. **pa_sweep took 69 minutes a corner with the extracted core** (DR21 asks for 15). The kit's RF
+    devices are simulated finger by finger: 971 PSP instances cost 5 s a ns of transient against
+    0.3 s with the schematic's m-multiplied units (timed on a 6 ns transient, ss_hot). Fixes: M4's
+    fingers 20u instead of 10u (711 instances; M4's gate is an AC ground, so its gate resistance
+    costs nothing: S21 at ss_hot moved by 0.05 dB); M3 keeps 5u fingers (10u fingers cost 1.2 dB
+    of S21 at ss_hot, the PSP gate resistance per finger). The bench became 195 ns: one
+    small-signal step, a coarse locating staircase of 5 ns steps, and a fine pass of 11 steps of
+    0.5 dB around the coarse compression (settle_db_max 0.016-0.028 dB with 15 ns steps). A first
+    version placed the fine pass by an estimate from the supply alone and missed compression at
+    ff_cold and ff_hot (the post said so and failed); the coarse staircase replaced the estimate.
+27. **The post lost the drain node** (`missing node xdut.d3`): with the straps' resistance the
+    devices' drain is pa_power_r's inner node, and the stress scan saves only device terminals. Fix:
+    the post's figures read the core's nodes (xdut.xps.d_s, g_s, vcg_s).
+
+PAE and OP1dB at ss_hot against the load line and the damping (signoff sim pa_sweep's deck at
+ss_hot, the extracted core; Lsh 0.25 nH, Lm 0.55 nH):
+
+| damping ohm | Cp pF | OP1dB dBm | PAE % | driver DC mA | driver compression dB | drain f0 V | M4 drain-bulk V |
+|---|---|---|---|---|---|---|---|
+| 80 | 1.0 | 14.22 | 16.61 | 13.0 | 0.74 | 0.96 | 2.57 |
+| 150 | 1.0 | 14.43 | 17.28 | 12.5 | 0.58 | 0.98 | 2.58 |
+| 300 | 1.0 | 14.55 | 17.65 | 12.1 | 0.39 | 0.99 | 2.59 |
+| none | 1.15 | 14.48 | 17.00 | 11.6 | 0.25 | 0.93 | 2.61 |
+| none | 1.0 | 14.64 | 17.98 | 11.7 | 0.22 | 1.00 | 2.60 |
+| none | 0.85 | 14.65 | 18.54 | 11.7 | 0.18 | 1.09 | 2.67 |
+| none | 0.77 | 14.59 | 18.59 | 11.4 | -0.06 | 1.13 | 2.70 |
+| none | 0.7 | 14.48 | 18.49 | 11.4 | -0.08 | 1.18 | 2.74 |
+
+Chosen: damping 80 ohm (note 25), Cp 0.8 pF; the sign-off run gives its figures. The driver still draws 11-12 mA at compression against DR18's 8 mA:
+its load is Ld's tank, whose parallel resistance (Q w0 Ld, about 170 ohm) is set by the coil's Q
+and the power stage's gate capacitance, so the f0 current it needs for the gate's swing is about 6
+mA; with an Iq of 7 mA in class AB that is 11-12 mA of DC. It is 1 to 2 points of PAE at ss_hot.
+
+CORNERS_RESULTS
+
+## Wire loads (DR17)
+
+Estimated wire loads on pa_driver and pa_bias, the kit's `cparasitic` (it follows the cap corner),
+until the cells are drawn; the drawn core keeps its extraction. Sources: the kit's magic extraction
+rules (`libs.tech/magic/ihp-sg13g2-extract.tech`, section "Parasitic capacitance values": over
+substrate Metal1 35.0 aF/um2 + 39.6 aF/um of edge, Metal2 18.2 + 34.8, Metal3 12.0 + 31.4, TopMetal1
+5.6 + 37.4; sidewall Metal1 28.7/(s - 0.06) aF/um), checked against the SG13G2 Process Specification
+Rev. 1.2, 2.17 "Parasitic Capacitances" (Metal1 to substrate 37 aF/um2; it lists no fringe).
+
+pa_driver is the power stage's unit column five times (layout/pa_power.tcl, 18.4 um pitch, a 90 um
+row), so its in-row loads are 5/22 of the extracted power row's (magic, C only, 22 power columns;
+extracted, run `signoff sim signoff/piaro.toml pa_idle bias_loop --corner tt --out build/h3/base`,
+`build/h3/base/netlists/pa_power.spice`); the runs to the networks are wire estimates.
+
+| cell | load | net(s) | wire | value |
+|---|---|---|---|---|
+| pa_driver | CWG | g-vss | gate line, 90 um of 6 um Metal1-3 under the vss straps, and pads (extracted, 5/22); feed from match_in, 150 um of 3 um Metal3 (15 fF) | 99 fF |
+| pa_driver | CWGM | g-mid | gate pads beside M1's drain stripes (extracted, 5/22) | 7 fF |
+| pa_driver | CWD | d-vss | drain bands and straps (extracted, 5/22: 14 fF); run to the interstage, 200 um of 5 um TopMetal1 (21 fF) | 35 fF |
+| pa_driver | CWDM | d-mid | M2's Metal1 drain and source stripes facing along each finger, d bands beside the mid plates (extracted, 5/22) | 91 fF |
+| pa_driver | CWVD | vcg-d | cascode-gate line beside the drain band, under the d straps (extracted, 5/22) | 49 fF |
+| pa_driver | CWVM | vcg-mid | M2's gate contacts beside its source stripes (extracted, 5/22) | 30 fF |
+| pa_driver | CWV | vcg-vss | cascode-gate line, 90 um of 5 um Metal1-3 over the tie, under the vss straps (extracted, 5/22) | 82 fF |
+| pa_driver | CWM | mid-vss | M1's drain stripes facing its source stripes, mid plates beside the vss bands, mid line under the vss straps (extracted, 5/22) | 97 fF |
+| pa_bias | CWRG | rg | in the cell 200 um and to the power row's rg line 50 um, 1 um Metal2 | 22 fF |
+| pa_bias | CWRD | rd | MPM's drain strap 120 um and to the power row's rd line 50 um, 2 um Metal3 | 15 fF |
+| pa_bias | CWVC | vc | mirror gates and trim switch drains, 250 um of 1 um Metal2 | 22 fF |
+| pa_bias | CWIR | iref | nmos legs' gate line, 200 um of 1 um Metal2 | 18 fF |
+| pa_bias | CWEB | enb | three switch gates, 150 um of 1 um Metal2 | 13 fF |
+| pa_bias | CWGD | vg_drv (g1) | RBDRV to the driver's gate line, 300 um of 1 um Metal2 | 26 fF |
+| pa_bias | CWGP | vg_ps (g3) | RBPS to the power row's g line, 60 um of 1 um Metal2 | 5 fF |
+| pa_bias | CWVDD | vdd-vss | the cell's vdd rail, 200 um of 5 um Metal3 | 25 fF |
+
+vss carries no load of its own (the substrate is at vss). The bias cell's local nodes (pa, x0, xf,
+the legs' cascode nodes) are device to device, under 1 fF each, and carry none.
+
+With them, at tt (schematic; run `signoff sim signoff/piaro.toml pa_idle bias_loop --corner tt -j 1
+--out build/h3/tt`): iq_ps 30.06 mA, iq_drv 6.95 mA, pdc_q 77.0 mW, bias_pm_deg 77.4 deg at
+106.8 MHz (77.5 deg at 106.6 MHz without them, build/h3/base, the same bias_loop deck). The
+driver's loads (175 fF on d, 225 fF on mid, 106 fF on g) are its RF share and will show in pa_ac and
+pa_sweep, not in these rows. pa_cgdiv's line loads were estimated at 30 aF/um2 + 80 aF/um, about 2.5
+times the kit's Metal3 over substrate: on the safe side, left as they are.
