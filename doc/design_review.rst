@@ -9,7 +9,10 @@ run that answers it with its result. Severity is what the finding costs a row of
 specification: **high**, a binding row fails at some corner; **medium**, a row loses its margin
 or the check cannot see it; **low**, a stretch row.
 
-Every figure is schematic unless marked otherwise and names its run:
+Every figure names its run and is labelled by it: schematic (the first cut), or mixed, pa_power
+extracted (C only) with its straps' resistance (``pa_power_r``) and the other cells schematic with
+their estimated wire loads (runs A and B, the crossing runs). A verdict (met or missed) is against
+the limit named in the entry, at the corners that gave a figure.
 
 first cut, schematic, CI run
     ``signoff run signoff/piaro.toml -j 8`` made by ``.ci/run`` on a clean clone of the first cut
@@ -18,9 +21,29 @@ first cut, schematic, CI run
     "Results".
 
 re-sized sign-off run
-    ``signoff run signoff/piaro.toml`` on the re-sized design (22 + 2 M3 units of 80u, M4 200u per
-    unit, pa_cgdiv on a two-diode foot): pa_power extracted (C only) with its straps' resistance
-    (``pa_power_r``), the other cells schematic.
+    The final design (22 + 2 M3 units of 80u, 16 fingers of 5u; M4 200u a unit, 10 fingers of
+    20u; N = 11; pa_cgdiv on a two-diode foot; the networks of ``spice/piaro.spice``: input Cin
+    4.7 pF, Lin 1.4 nH, Rin 160 ohm; interstage Ld 0.56 nH, Cc 2.5 pF, Rdmp 80 ohm + Cdmp 2.8 pF,
+    the driver on its own supply vddd, 3 ohm and 40 pF; Lsh 0.25 nH, L2 0.15 nH, L3 0.15 nH;
+    Lm 0.55 nH, Cp 0.8 pF); extracted pa_power with ``pa_power_r``, the other cells schematic
+    with wire loads. Its figures are those of run D, the CI run on a clean clone of this design:
+    the table on the project's front page, section "Results", and ``signoff/pending``. The
+    entries below quote runs A and B, made while the design was closed (design notes 23-27):
+
+    run A (an attempt with Rdmp 32 ohm; not the design)
+        ``signoff sim signoff/piaro.toml pa_sweep pa_sp pa_ac --samples 0 -j 7 --out build/r32``,
+        five corners; figures in ``build/r32/spec/{pa_sweep,pa_sp}/CORNER/post.log`` and
+        ``build/r32/spec/pa_ac/CORNER/run.log``. The run was stopped (``build/r32.log``: ``exit
+        143``) about 22 minutes after it began: pa_sweep at ff_hot has no result (its ``run.log``
+        ends at the operating point, no window written, no ``post.log``); every other bench and
+        corner ended. Run times below are from the folder's file times (the log holds no table).
+
+    run B (Rdmp 80 ohm, partial, stopped)
+        ``signoff run signoff/piaro.toml``, folder ``build/run1_r80/`` (``build/run1.log`` ends
+        ``exit 143``). The design as it stands, stopped by hand when pa_sweep at ss_cold had not
+        ended its coarse pass in 20 minutes (design notes 25); its pa_sweep figures at tt,
+        ss_hot, ff_cold and ff_hot are the design's and stand in signoff/pending. The entries
+        below quote its pa_idle (five corners and the 30 samples) and bias_loop figures.
 
 re-sized schematic run
     The same benches with pa_power's schematic in place of its layout (DR17's side by side).
@@ -33,9 +56,18 @@ cgdiv_check
     ``benches/cgdiv_check.sp`` at the corner: pa_cgdiv driving the gates of pa_power and pa_driver
     (schematic).
 
-make lvs pex
-    ``signoff run signoff/pa_power.toml``: drc, lvs and pex of the drawn power stage, the row
-    ``replica_ratio`` on the extracted cell and the planted fault ``layout_replica_gate``.
+make lvs pex (run C)
+    ``signoff run signoff/pa_power.toml``: drc, lvs and pex of the drawn power stage, the rows
+    ``replica_ratio`` and ``replica_ratio_mismatch`` on the extracted cell, the straps file rebuilt
+    and compared, and the planted fault ``layout_replica_gate``. Run ``build/pp1``
+    (``build/pp1.log``, ``build/pp1/report.json``): SIGNOFF PASS.
+
+crossing runs
+    ``make crossing`` (``signoff sim study/crossing.toml``, ``--out build/h8/x``; table in
+    ``build/h8/x.md``): pa_sp, pa_idle, bias_loop, cgdiv_check and pa_power_ratio at the eight
+    corners the lock does not hold; pa_power extracted, the other cells schematic. Made with
+    Rdmp 80 ohm and an earlier Cp than the final 0.8 pF, so its RF figures are not the final
+    design's. A study, not a sign-off.
 
 A result written ``pending: RUN`` is answered by that run and not yet read.
 
@@ -54,13 +86,17 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
        Q = 10) drops 0.4 V at 1.7 V: OP1dB about 13.3 dBm and PAE about 17 % even at tt.
      - high (op1db, pae)
      - Lsh is a small resonant shunt (at most 0.66 nH, 2 ohm) that tunes out the drain
-       capacitance and the trap's reactance at f0. First cut 0.326 nH (0.98 ohm); re-sized
-       0.21 nH (0.63 ohm) for the wider M4's drain.
+       capacitance and the trap's reactance at f0. First cut 0.326 nH (0.98 ohm); final design
+       0.25 nH (0.75 ohm) for the measured drain of the wider M4 (design notes, note 23).
      - pa_sweep ``lsh_drop_v``, the mean voltage across Lsh in the window at compression.
 
        - first cut, schematic, CI run: 0.041 V at ss_hot, 0.084 V at tt, 0.118 V at ff_cold
          (most current).
-       - re-sized: ``pending: re-sized sign-off run`` (pa_sweep, five corners).
+       - re-sized, run A (extracted pa_power): 0.052 V at ss_hot, 0.060 V at ss_cold, 0.073 V at
+         tt, 0.084 V at ff_cold; ff_hot no result (run stopped before its first window).
+       - Verdict (op1db, pae): the drop is at most 84 mV, under the first cut's 118 mV; op1db met
+         at the four corners with a figure (DR3); pae missed at ss_hot, 15.17 % (DR18), which is
+         not Lsh's 52 mV.
 
    * - DR2 retuning the traps detunes them
      - Moving C2 by 20 % raises \|Z(2f0)\| from 3 to 15 ohm and HD2 by about 14 dB (-38 to
@@ -68,29 +104,38 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
      - high (hd2)
      - C2 and C3 on their formulas (``spice/networks.spice``); L2 chosen so that the trap,
        inductive at 3f0, resonates the drain with Lsh at 3f0. First cut from a measured 1.5 pF
-       drain; re-sized Lsh 0.21 nH and L2 0.126 nH tune about 2.3 pF at the drain (1.8 pF of it M4's,
-       by the study's 0.2 pF + 0.36 fF/um, the rest wiring). Project row ``z2f0`` (at most 3 ohm).
+       drain; final design Lsh 0.25 nH and L2 0.15 nH, L3 0.15 nH, for the measured drain (design
+       notes, note 23): by the formulas of ``spice/networks.spice`` they tune about 1.95 pF at the
+       drain. Project row ``z2f0`` (at most 3 ohm).
      - pa_ac ``zd_f0_ohm``, ``zd_2f0_ohm``, ``zd_3f0_ohm`` with M4 in place, every corner.
 
        - first cut, schematic, CI run: f0 / 2f0 / 3f0 = tt 10.2 / 0.63 / 18.3 ohm; ss_hot and
          ff_hot (wcs) 9.1-9.2 / 1.27 / 18.3-18.5 ohm; ss_cold and ff_cold (bcs) 11.7-11.9 / 1.37 /
          16.5-16.6 ohm. Row z2f0 met at every corner; the coils' Q of 10 bounds the 3f0 open near
          20 ohm.
-       - re-sized: ``pending: re-sized sign-off run`` (pa_ac, five corners).
+       - re-sized, run A (extracted pa_power), f0 / 2f0 / 3f0: tt 13.31 / 0.50 / 26.93 ohm;
+         ss_hot 12.18 / 1.01 / 19.36 ohm; ss_cold 14.40 / 1.05 / 28.29 ohm; ff_cold 14.49 / 1.06 /
+         28.05 ohm; ff_hot 12.28 / 1.00 / 22.12 ohm.
+       - Verdict (z2f0, at most 3 ohm): met at the five corners (at most 1.06 ohm, ff_cold). hd2
+         (at most -30 dBc): met at the four corners with a figure, -44.04 dBc at ss_hot to
+         -53.24 dBc at tt; ff_hot no result.
 
    * - DR3 a 16 ohm load misses OP1dB at ss_hot
      - At 1.7 V the cascode's knee is about 0.6 V: 14.9 dBm saturated at the drain, about
        12.9 dBm at 1 dB compression after 1 dB of network.
      - high (op1db)
-     - Drain load 10-12 ohm in the plan; first cut about 11 ohm. Re-sized: about 9 ohm, from the
-       sizing study (DR14).
+     - Drain load 10-12 ohm in the plan; first cut about 11 ohm; the sizing study (DR14) about
+       9 ohm. Final design: the output L-match retuned (Lm 0.55 nH, Cp 0.8 pF) to a load line of
+       10-11 ohm (design notes, note 23).
      - pa_sweep ``op1db_dbm`` at ss_hot.
 
        - first cut, schematic, CI run: missed, 7.13 dBm at ss_hot (10.83 dBm at ss_cold); the
          stage compressed at mid, not at the drain (DR13).
        - re-sized, make study at ss_hot (power stage alone): 14.18 dBm after the output network
          at the stage's own 1 dB point.
-       - re-sized: ``pending: re-sized sign-off run`` (pa_sweep at ss_hot and ss_cold).
+       - re-sized, run A (extracted pa_power): 13.49 dBm at ss_hot, 16.11 dBm at ss_cold (tt
+         17.31, ff_cold 18.92 dBm; ff_hot no result).
+       - Verdict (op1db, at least 13 dBm): met at ss_hot (0.49 dB of margin) and ss_cold.
 
    * - DR4 hv drain-to-bulk stress at 2.1 V
      - A knee-limited swing peaks at 2(2.1 - 0.1) - 0.3 = 3.7 V at ff_cold, over 3.6 V.
@@ -103,7 +148,11 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
          plan's 3.35 V target at ff_cold).
        - re-sized, make study at ff_cold: 3.63 V with 44 units of 40u at 9 ohm (over the limit;
          borderline, see the design notes, "Power-stage sizing study").
-       - re-sized: ``pending: re-sized sign-off run`` (pa_sweep at ff_cold and ff_hot).
+       - re-sized, run A (extracted pa_power): 4.006 V at ff_cold, M4 drain to bulk
+         (``xdut.xps.xcore.xm4``; the driver's M2 3.41 V); ff_hot no result (run stopped before its
+         first window). Other corners: tt 3.307 V, ss_cold 2.977 V, ss_hot 2.591 V.
+       - Verdict (stress_hv, at most 3.6 V): **missed** at ff_cold (4.006 V, 0.41 V over); met at
+         tt, ss_hot, ss_cold; ff_hot not answered.
 
    * - DR5 replica mismatch fills the window
      - A replica of 1/50 gives sigma(Vth) 3.4 mV and the kit draws a length error once per
@@ -117,8 +166,14 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
 
        - first cut, schematic, CI run: 29.13-31.16 mA, mean 30.15 mA, sigma 0.56 mA (1.85 %),
          3 sigma 5.6 % (target 10 %).
-       - re-sized: ``pending: re-sized sign-off run`` (iq_ps_mismatch);
-         ``pending: make lvs pex`` (replica_ratio, extracted).
+       - re-sized, run B (pa_idle at tt, 30 samples; extracted pa_power; DC, Rdmp carries none):
+         29.22-30.95 mA, mean 29.99 mA, sigma 0.41 mA (1.36 %), 3 sigma 4.1 % (target 10 %).
+         At the five corners (no mismatch) 29.66 (ss_cold) to 30.35 mA (ff_hot).
+       - make lvs pex, run C (extracted cell): replica_ratio 11.00 at the five corners (10.67 to
+         11.33); replica_ratio_mismatch, 30 samples at tt, mean - 3 sigma 10.518, mean + 3 sigma
+         11.476 (10.45 to 11.55).
+       - Verdict: iq_ps_mismatch (25.5 to 34.5 mA) met; iq_ps met at the five corners;
+         replica_ratio and replica_ratio_mismatch met.
 
    * - DR6 lv devices across the rails
      - en and the trim bits are CMOS levels at vdd: an lv switch or inverter sees 1.7-2.1 V at
@@ -132,7 +187,13 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
        - first cut, schematic, CI run: 95 instances scanned (34 sg13_lv_nmos, 26 sg13_hv_nmos,
          9 sg13_hv_pmos, 8 rppd, 18 cap_cmim); no lv device outside M1, M3 and the replica CS;
          the largest lv figure M3 drain to gate, 1.523 V at ff_hot.
-       - re-sized: ``pending: re-sized sign-off run`` (pa_sweep scan, five corners).
+       - re-sized, run A (extracted pa_power): 117 instances scanned a corner (29 sg13_lv_nmos,
+         32 sg13_hv_nmos, 9 sg13_hv_pmos, 8 rppd, 18 cap_cmim, 21 cparasitic); the lv devices
+         are M1 (5), M3 (22) and the replica CS (2) only. Largest lv figure (``vlv_max_v``): tt
+         1.018 V (M1 drain to source), ss_hot 0.907 V (M1 gate to source), ss_cold 0.989 V (M3 gate
+         to source), ff_cold 1.146 V (M3 drain to gate); ff_hot no result.
+       - Verdict (stress_lv, at most 1.5 V): met at tt, ss_hot, ss_cold and ff_cold; ff_hot, the
+         corner the row is set by (DR8), not answered.
 
    * - DR7 en low leaves lv devices under a floating cascode
      - With en low and the divider's foot open vcg rises to 2.1 V and the CS drains float to
@@ -146,8 +207,11 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
 
        - first cut, schematic, CI run: idd_off_ua at most 0.14 uA (ff_hot); the largest lv
          voltage 3.9 mV; hv devices at most the supply (2.1 V).
-       - re-sized: ``pending: re-sized sign-off run`` (pa_idle, five corners);
-         ``pending: cgdiv_check`` (vnode_off_mv, five corners).
+       - re-sized, run B (pa_idle, five corners; DC): idd_off_ua at most 0.150 uA (ff_hot; the
+         others under 0.009 uA); the largest lv voltage 2.66 mV (ss_hot); hv devices at most the
+         supply (1.7-2.1 V).
+       - ``pending: cgdiv_check`` (vnode_off_mv, five corners): not in runs A-C.
+       - Verdict: no limit is named (no row of the lock); the figures match the first cut's.
 
    * - DR8 corners miss lv stress and the passive spread
      - lv stress peaks with ff at 105 C, which was no corner; passives moved with the
@@ -159,7 +223,10 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
 
        - first cut, schematic, CI run: every bench ran at the five corners.
        - re-sized: the same corners (``signoff/piaro.toml`` includes the lock; the studies
-         include it too); ``pending: re-sized sign-off run``.
+         include it too). Run A: pa_sp and pa_ac at the five corners; pa_sweep at four, ff_hot
+         with no result (run stopped). Run B: pa_idle and bias_loop at the five corners.
+       - Verdict: **missed** for pa_sweep at ff_hot (no figure for stress_lv, stress_hv, op1db, pae,
+         hd2, vdd_rf there); every other bench at every corner.
 
    * - DR9 nothing sees the replica loop
      - A loop that oscillates at MHz still reads 30 mA at an operating point; pa_sweep's short
@@ -171,18 +238,28 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
 
        - first cut, schematic, CI run: rg_pp_mv below 1e-9 mV at every corner; bias_pm_deg
          79.7-80.5 deg, UGF 68-109 MHz.
-       - re-sized (N = 11, the new replica's load on rg): ``pending: re-sized sign-off run``
-         (pa_idle, bias_loop).
+       - re-sized (N = 11, the new replica's load on rg), run B (five corners; pa_idle DC,
+         bias_loop not re-run with Rdmp 32 ohm): rg_pp_mv at most 2.4e-9 mV (ss_cold), and at
+         most 4.6e-10 mV over the 30 samples; bias_pm_deg 77.1 (ff_cold) to 78.0 deg (ss_hot),
+         UGF 85.5 (ss_hot) to 133.1 MHz (ff_cold).
+       - Crossing runs (Rdmp 80 ohm, an earlier Cp): bias_pm_deg 76.2-79.1 deg, iq_ps
+         29.66-30.35 mA at the eight crossings.
+       - Verdict (bias_pm, at least 45 deg): met at the five corners and the eight crossings.
 
    * - DR10 a series LC cannot match the gate
      - M1 presents about 0.3 pF with 3-5 ohm of real part: a series LC gives S11 about -5 dB.
      - low (s11, stretch)
-     - match_in: high-pass L-section (series 4.7 pF, shunt 1.86 nH) with a 115 ohm shunt at the
-       gate, both to an AC ground.
+     - match_in: high-pass L-section (series Cin 4.7 pF, shunt Lin 1.4 nH) with a 160 ohm shunt
+       Rin at the gate, both to an AC ground (final design; design notes, note 23).
      - pa_sp ``s11_db`` at every corner.
 
        - first cut, schematic, CI run: -11.9 dB (ff_cold) to -13.2 dB (ss_hot).
-       - re-sized (M1 400u): ``pending: re-sized sign-off run`` (pa_sp).
+       - re-sized (M1 400u), run A (extracted pa_power): -10.61 dB (ff_cold), -11.21 dB
+         (ss_cold), -12.17 dB (tt), -13.14 dB (ff_hot), -13.60 dB (ss_hot).
+       - Crossing runs (Rdmp 80 ohm, an earlier Cp): -9.88 dB at ff_cold_1v7, -10.36 to
+         -13.04 dB at the other seven.
+       - Verdict (s11, stretch, at most -10 dB): met at the five corners (0.61 dB of margin at
+         ff_cold); missed at the crossing ff_cold_1v7 with the earlier network.
 
    * - DR11 networks cost more gain than budgeted
      - With Q = 10 coils the networks cost 3.5-4 dB, leaving S21 about 16.3 dB at ss_hot.
@@ -192,14 +269,24 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
 
        - first cut, schematic, CI run: 17.43 dB at ss_hot (the plan's 18 dB target missed);
          split in the design notes, "Gain split per stage".
-       - re-sized: ``pending: re-sized sign-off run`` (pa_sp, pa_ac).
+       - re-sized, run A (extracted pa_power), pa_sp ``s21_db``: 15.71 dB at ss_hot; 16.46 ff_hot,
+         19.57 tt, 21.78 ss_cold, 22.23 dB ff_cold. pa_ac at ss_hot: input match 5.93 dB of loss,
+         driver 14.80 dB, interstage 6.36 dB of loss, power stage 15.34 dB, output network
+         1.94 dB of loss (``s21_ac_db`` 15.71 dB); active gain 30.1 dB, networks 14.2 dB. At tt:
+         6.91, 18.06, 7.05, 17.71, 1.97 dB.
+       - Crossing runs (Rdmp 80 ohm, an earlier Cp): 17.46 (ff_hot_1v7) to 23.09 dB.
+       - Verdict (gain, at least 16 dB): **missed** at ss_hot (15.71 dB, 0.29 dB short); met at
+         the other four corners. The networks cost 14.2 dB at ss_hot, far over the budget of
+         3.5-4 dB, most of it in the input match and the interstage.
 
    * - DR12 a power step does not settle in time
      - Bias nodes of 100-150 ns shift with each RF step; with 0.5 us a step, 25 steps exceed
        30 minutes a corner.
      - medium (pa_sweep's run time; an unsettled step moves gain and PAE)
-     - Bias and vcg time constants at most 20 ns; one transient with the amplitude stepped;
-       the fine steps only rerun. Re-sized divider: current spent for settling (design notes,
+     - Bias and vcg time constants at most 20 ns. Final bench (195 ns): a coarse pass (15 ns at
+       -30 dBm, then 8 steps of 3 dB and 5 ns that only locate compression) and a fine pass
+       restarted from the operating point (11 steps of 0.5 dB, 30 ns for the first, 11 ns for
+       the others), each step's two windows compared. Re-sized divider: current spent for settling (design notes,
        "Cascode-gate divider").
      - pa_sweep ``settle_db_max`` and ``coarse_settle_db_max``; its run time in the signoff log;
        cgdiv_check ``rc_ps_ns``, ``rc_drv_ns``.
@@ -208,7 +295,14 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
          power stage's vcg line 19.1 ns (cgdiv_check at tt); 9.3 (ss_hot) to 12.1 min (ff_cold)
          a corner.
        - re-sized, cgdiv_check at the five corners: tau at most 19.7 ns.
-       - re-sized: ``pending: re-sized sign-off run`` (settle_db_max, coarse_settle_db_max).
+       - re-sized, run A (extracted pa_power): settle_db_max 0.0254 dB (ss_cold), 0.0260 dB
+         (ff_cold), 0.0265 dB (ss_hot), 0.0290 dB (tt); ff_hot no result. The 195 ns deck prints
+         no ``coarse_settle_db_max`` (its coarse steps only locate compression). Minutes a corner
+         (seven jobs in parallel, from the folder's file times): ss_hot 14.2, ss_cold 16.2, tt
+         18.1, ff_cold 21.7; ff_hot had not ended its first window when the run was stopped after
+         about 22 minutes.
+       - Verdict: the fine steps settle to 0.03 dB (more than the first cut's 0.0016 dB, with
+         steps of 11 ns); tau at most 19.7 ns met (cgdiv_check); run time see DR21.
 
    * - DR13 the slow corners compress at mid, not at the drain
      - At ss_hot vcg 1.52 V and Vgs(M4) 1.02 V put mid at 0.50 V; at the 1 dB point mid falls to
@@ -220,7 +314,11 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
      - pa_sweep ``mid_ps_rest_v``, ``mid_drv_rest_v`` (lowest step) and ``vd3_f0_v`` (the
        drain's f0 swing at compression) at ss_hot and ss_cold.
 
-       - ``pending: re-sized sign-off run`` (pa_sweep at ss_hot and ss_cold).
+       - re-sized, run A (extracted pa_power): ``mid_ps_rest_v`` 0.581 V at ss_hot, 0.614 V at
+         ss_cold (0.50 V in the first cut); ``mid_drv_rest_v`` 0.583 / 0.619 V; ``vd3_f0_v`` 0.975 V
+         at ss_hot, 1.436 V at ss_cold; op1db 13.49 / 16.11 dBm, pae 15.17 / 25.29 %.
+       - Verdict: op1db met at both; pae (at least 18 %) **missed** at ss_hot (15.17 %), met at
+         ss_cold.
 
    * - DR14 the load line was chosen at tt
      - The stage alone with an ideal drive gave about 12 dBm at its drain at ss_hot; 13.5 dBm out
@@ -233,7 +331,13 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
        - make study: 44 units of 40u (1760u), M4 100u a unit, 9 ohm: 14.18 dBm, drain efficiency
          28 %, 81 mA at ss_hot; hv 3.63 V at ff_cold (the 3.45 V target missed); chosen as
          22 x 80u and 22 x 200u.
-       - ``pending: make study`` (ss_cold, and the crossing runs with the driver and networks).
+       - ``pending: make study`` (ss_cold): not in runs A-C.
+       - Crossing runs (Rdmp 80 ohm, an earlier Cp; small-signal and DC benches only): gain,
+         mu, mu_band, iq_ps, bias_pm and replica_ratio met at the eight crossings; s11 -9.88 dB at
+         ff_cold_1v7 (stretch, missed); vcg_ps leaves DR15's window (1.454 to 1.882 V). pa_sweep
+         did not run at the crossings.
+       - Verdict: the study's hv target (3.45 V at ff_cold) is missed by the design as well: run
+         A reads 4.006 V (DR4); op1db met at ss_hot and ss_cold (DR3).
 
    * - DR15 the cascode-gate window is empty with a plain ratio
      - M3 at ff_hot sees 2.1k - 0.37 V (1.40 V needs k <= 0.84) while mid at 0.65 V at ss needs
@@ -246,7 +350,13 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
      - pa_sweep ``vlv_max_v``, ``g3_min_v`` (M3's gate trough) and ``vcg_rf_v`` (f0 on the
        power stage's line) at ff_hot and ff_cold; the crossing runs.
 
-       - ``pending: re-sized sign-off run`` (pa_sweep at ff_hot and ff_cold).
+       - re-sized, run A (extracted pa_power), ff_cold: ``vlv_max_v`` 1.146 V, ``g3_min_v``
+         -0.082 V, ``vcg_rf_v`` 0.196 V; ff_hot no result (run stopped before its first window).
+       - Crossing runs (Rdmp 80 ohm, an earlier Cp): vcg_ps 1.454 V (ff_hot_1v7), 1.531 V
+         (ff_cold_1v7), 1.807 V (ss_hot_2v1), 1.882 V (ss_cold_2v1), outside the window of about
+         1.58 to 1.72 V; pa_sweep was not run there.
+       - Verdict (stress_lv, at most 1.5 V): met at ff_cold; ff_hot not answered; the crossed
+         corners' headroom and stress not answered.
 
    * - DR16 the driver shares the compression
      - At the amplifier's 1 dB point at ss_hot the driver is 0.32 dB compressed and the power
@@ -257,7 +367,13 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
        Iq 6.8 mA.
      - pa_sweep ``drv_comp_db``, ``ps_comp_db``, ``amp_comp_db`` in the window at compression.
 
-       - ``pending: re-sized sign-off run`` (pa_sweep, five corners).
+       - re-sized, run A (extracted pa_power), drv / ps / amp compression in dB: tt 0.28 / 1.35 /
+         1.12; ss_hot 0.83 / 0.79 / 1.05; ss_cold 0.12 / 1.44 / 1.07; ff_cold -0.18 / 1.80 / 1.21;
+         ff_hot no result.
+       - Verdict (driver at most 0.1 dB, or 0.4 dB counted in the load line): **missed** at
+         ss_hot (0.83 dB, the driver compressed as much as the power stage) and tt (0.28 dB);
+         ss_cold 0.12 dB within the 0.4 dB counted; met at ff_cold. The driver's Iq, run B
+         (pa_idle, DC): 6.86 (ss_hot, ss_cold) to 7.00 mA (ff_cold).
 
    * - DR17 no estimated wire loads
      - The leaf cells carry no wire loads, so the first extraction moves the drain, mid and gate
@@ -265,12 +381,15 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
      - medium (every row moves at extraction)
      - The kit's cparasitic with its estimate beside it until a cell is drawn: pa_cgdiv carries
        them (20-150 fF a net); pa_power is drawn and extracted (C only) instead; pa_driver and
-       pa_bias carry none yet. Extracted on
+       pa_bias carry them now (design notes, "Wire loads (DR17)"). Extracted on
        the 24-unit draft: d to mid 334 fF, g to vss 277 fF (design notes, "Drawn power stage").
      - The netlists; schematic against extracted figures side by side.
 
-       - ``pending: the wire loads of pa_driver and pa_bias`` (``make netlists``).
-       - ``pending: re-sized schematic run`` against ``re-sized sign-off run``.
+       - run A's netlists: 21 cparasitic loads, 8 on pa_driver, 8 on pa_bias, 5 on pa_cgdiv
+         (pa_sweep's scan).
+       - ``pending: re-sized schematic run`` against ``re-sized sign-off run``: no schematic
+         run of the final design among runs A-C.
+       - Verdict: the wire loads are in place; the side by side is not answered.
 
    * - DR18 the PAE budget misses once the straps are counted
      - 13.5 dBm at 1.7 V with 69 mA gives 18.7 %; the straps cost about a point: 17.7 %.
@@ -280,7 +399,15 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
        55 mA; PAE at ss_hot estimated about 19 % (marginal).
      - pa_sweep ``idc_drv_ma``, ``idc_ps_ma`` at compression; the extracted run with the straps.
 
-       - ``pending: re-sized sign-off run`` (pa_sweep at ss_hot and ss_cold).
+       - re-sized, run A (extracted pa_power, with ``pa_power_r``): ss_hot ``idc_drv_ma`` 13.73,
+         ``idc_ps_ma`` 66.88 (80.6 mA, 137 mW at 1.7 V without the bias cell and divider), PAE
+         15.17 %; ss_cold 13.11 and 78.56 mA (91.7 mA, 156 mW), PAE 25.29 %. tt 16.78 and 95.41 mA,
+         PAE 24.27 %; ff_cold 17.80 and 109.54 mA, PAE 28.32 %; ff_hot no result.
+       - Verdict: pae (at least 18 %) **missed** at ss_hot (15.17 %), met at tt, ss_cold,
+         ff_cold; the driver's 8 mA and the 110 mW budget **missed** at every corner with a
+         figure (the driver's 11-12 mA is its tank's, design notes, "Closing the corners").
+       - Quiescent, run B (pa_idle, DC): ``pdc_q_mw`` 76.97 mW at tt; row pdc_quiescent (at most
+         110 mW) met.
 
    * - DR19 the least Mu is not the stability margin
      - The least Mu, 1.011 at 13-15 GHz, is 1/\|S22\| of the lossy output network; the margin a
@@ -293,7 +420,12 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
        - first cut, schematic, CI run (its S-parameters, as *Piaro — architecture*, "The first
          cut, measured", quotes them): 1.10 tt,
          1.06 ss_hot, 1.15 ss_cold, 1.11 ff_cold, 1.06 ff_hot.
-       - re-sized: ``pending: re-sized sign-off run`` (pa_sp, row mu_band).
+       - re-sized, run A (extracted pa_power): mu_band_min 1.138 ss_hot, 1.139 ff_hot (at
+         8 GHz), 1.187 ss_cold, 1.187 ff_cold (at 2 GHz), 1.188 tt (8 GHz); mu_min 1.019-1.022 at
+         12.6-15 GHz.
+       - Crossing runs (Rdmp 80 ohm, an earlier Cp): mu_band_min 1.081-1.167, mu_min 1.014-1.016.
+       - Verdict (mu_band, at least 1.05; mu, at least 1): met at the five corners and the eight
+         crossings. Mu does not see the ringing that a missing damping leaves (R2-1).
 
    * - DR20 a wider M4 drowns the output network
      - 6.25 times M4's width puts 9.4 pF on the drain: Lsh 0.052 nH, the output network about
@@ -304,31 +436,53 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
      - pa_ac ``out_loss_db``, ``out_coil_loss_db``, ``zd_f0_ohm``, ``zd_2f0_ohm``,
        ``zd_3f0_ohm`` and ``ps_drain_share_pct`` (at least 90 %).
 
-       - ``pending: re-sized sign-off run`` (pa_ac, five corners).
+       - re-sized, run A (extracted pa_power): ``out_loss_db`` 1.94 (ss_hot, ff_hot) to 2.03 dB
+         (ff_cold), of it ``out_coil_loss_db`` 1.77-1.80 dB; drain impedances in DR2;
+         ``ps_drain_share_pct`` 86.1 % ss_hot, 88.9 % ff_hot, 102.9 % tt, 117.9 % ss_cold,
+         119.6 % ff_cold (a share over 100 % is not explained by this run).
+       - Verdict (ps_drain_share_pct, at least 90 %): **missed** at ss_hot (86.1 %) and ff_hot
+         (88.9 %); read as met at tt, ss_cold and ff_cold, where the figure over 100 % still
+         needs its cause.
 
    * - DR21 the longest run outgrows its budget
      - pa_sweep's time grows with the device count: 12.1 min at ff_cold with 69 instances, about
        28 min with 48 units and an extracted core, over the bench's 25 minutes.
      - high (every pa_sweep row: a run over its time gives no figures)
-     - Units of 80u (22 + 2 M3 instances, fewer than the first cut's 26); pa_sweep's coarse pass
-       shortened (one 50 ns step at -30 dBm, then 3 dB steps of 25 ns from -20 dBm); the
-       extracted device count.
+     - Units of 80u (22 + 2 M3 instances, fewer than the first cut's 26); M4's fingers 20u
+       instead of 10u (711 PSP instances in the extraction instead of 971, design notes, note 26);
+       pa_sweep 195 ns in all (DR12: a coarse locating pass of 5 ns steps, then 11 fine steps of
+       0.5 dB).
      - pa_sweep's run time per corner in the signoff log, extracted.
 
-       - ``pending: re-sized sign-off run`` (signoff log, pa_sweep minutes a corner).
+       - re-sized, run A (extracted pa_power; seven jobs in parallel; from the folder's file
+         times, since ``build/r32.log`` holds only ``exit 143``): ss_hot 14.2, ss_cold 16.2, tt
+         18.1, ff_cold 21.7 min; ff_hot had not written its first window (15 ns) when the run was
+         stopped after about 22 minutes.
+       - Verdict (the bench's 25 minutes): met at four corners; ff_hot not answered. Its first
+         window was not reached in about 21 minutes; whether that is the ringing of design notes,
+         note 25, is not traced in this run.
 
    * - R2-1 the output network's RF ground is the vdd pin
      - No on-chip bypass and an ideal supply in the benches: about 0.36 V of f0 on vdd at
        compression closes a loop back to the power-stage gate.
      - high (mu)
-     - 80 pF from vdd to vss where Lsh and Ld return, plus 60 pF through 1 ohm; every bench
+     - 80 pF from vdd to vss where Lsh returns, plus 60 pF through 1 ohm; the driver's coil Ld
+       on its own supply vddd, 3 ohm from vdd with 40 pF (design notes, note 24); every bench
        feeds vdd through 0.5 nH and 0.1 ohm; project row ``vdd_rf`` (at most 0.1 V).
      - pa_sp and pa_sweep at every corner.
 
        - first cut, schematic, CI run: the case held (with 40 pF Mu fell to 0.88 at ff_cold);
          fixed, Mu at least 1.011 at every corner; f0 on vdd at compression 7-39 mV.
-       - re-sized (more current): ``pending: re-sized sign-off run`` (mu_min, mu_band_min,
-         vdd_rf_v).
+       - re-sized (more current), run A (extracted pa_power): mu_min 1.019 (ff_hot) to 1.022
+         (ss_cold, ff_cold); mu_band_min at least 1.138; vdd_rf_v 36 mV ss_hot, 63 mV ss_cold,
+         64 mV tt, 87 mV ff_cold; ff_hot no result.
+       - Planted faults (``signoff/piaro.toml``; not run in runs A-C, figures from design notes,
+         note 24): driver_supply_on_rail is caught by mu at ff_cold (Mu 0.991 with Rdmp 32 ohm);
+         ps_gate_undamped is not caught: Mu stays at least 1.014 without Rdmp although the
+         transient rings (note 25). ``signoff/piaro.toml`` says it stands on signoff/pending as a
+         listed miss; the committed ``signoff/pending`` does not list it yet.
+       - Verdict: mu and mu_band met at the five corners; vdd_rf (at most 0.1 V) met at four,
+         ff_hot not answered.
 
    * - R2-2 C-only extraction leaves out the metal resistance
      - At 130-150 mA peak the straps' resistance costs about a point of PAE, which a C-only
@@ -336,11 +490,17 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
      - high (pae)
      - ``layout/pa_power.tcl`` writes the straps' resistance at 105 C as
        ``spice/pa_power_straps.spice`` (``pa_power_r``), which ``spice/piaro.spice`` places at
-       pa_power's ports: g 0.268, d 0.042, vcg 0.293, vss 0.049, rg 9.3, rd 5.6 ohm (mid, inside
-       the cell, 0.023 ohm, not placed). signoff/pa_power.toml rebuilds and compares it.
+       pa_power's ports: g 0.157, d 0.020, vcg 0.158, vss 0.035, rg 5.03, rd 3.09 ohm (mid,
+       inside the cell, 0.026 ohm, not placed). signoff/pa_power.toml rebuilds and compares it.
      - The re-sized sign-off run with ``pa_power_r``, against the same without it.
 
        - first cut: nothing drawn.
-       - ``pending: make lvs pex`` (the straps file rebuilt);
-         ``pending: re-sized sign-off run`` (pae_op1db_pct at ss_hot, with and without the
-         straps).
+       - make lvs pex, run C: drc no violation; lvs 26 devices and 6 ports match; pex 1845 fF
+         of wiring (C only, 0 resistors); the straps file rebuilt equals
+         ``spice/pa_power_straps.spice``; the planted fault layout_replica_gate caught by lvs;
+         SIGNOFF PASS.
+       - re-sized, run A (extracted pa_power with the straps): pae_op1db_pct 15.17 % at ss_hot.
+         ``pending: re-sized sign-off run without the straps``: none among runs A-C, so the
+         straps' cost is not measured.
+       - Verdict: the straps file met (rebuilt and equal); pae with the straps **missed** at
+         ss_hot (DR18); the with-and-without comparison not answered.

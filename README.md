@@ -35,40 +35,45 @@ en is a CMOS level (low turns everything off); t2 t1 t0 trim the bias, mid-code 
 | pa_cgdiv | all hv: one string a stage from vdd through a pmos head switch, Rt, the line, Rb, to two diode-connected hv nmos in series (power stage: Rt 550 ohm, Rb 41 ohm, foot 120u/0.45u each; driver: R times 3, widths over 3); vcg_ps 1.59-1.70 V over the corners; 40 pF and 1 ohm on the power stage's line, 13 pF and 5 ohm on the driver's; en low pulls both lines to vss | `xschem/pa_cgdiv.sch` |
 | networks | input high-pass L-section with a 115 ohm gate shunt; interstage Ld 0.56 nH, Cc 3 pF, 32 ohm + 2.8 pF damping; termination Lsh 0.21 nH, trap L2 0.126 nH, tank L3 0.15 nH, C2 and C3 on their formulas; L-match Lm 0.47 nH, Cp 1.42 pF; load line about 9 ohm; 80 pF and 60 pF/1 ohm from vdd to vss | `spice/networks.spice`, `spice/piaro.spice` |
 
-## Results (schematic, first cut, CI run)
+## Results (extracted power stage, CI run)
 
-Schematic, all five corners, first cut (24 + 2 M3 units of 40u, M4 150u a unit, plain-ratio
-divider); the re-sized design's run replaces it. The run is the sign-off run
-`signoff run signoff/piaro.toml -j 8` that `.ci/run` made on a clean clone of the first cut as
-committed (2026-12-22; verdict SIGNOFF OPEN). The table is
-printed by `python3 tools/results_table.py` from that run's build/signoff/piaro/spec/values.csv.
-The supply reaches the chip through a 0.5 nH bond wire in every bench.
+Run: `signoff run signoff/piaro.toml -j 8`, made by `.ci/run` on a clean clone of the commit that
+re-sized the power chain (2026-12-23; verdict SIGNOFF OPEN). pa_power is simulated from its drawn
+layout (Magic extraction, C only) with its straps' resistance at its ports; pa_driver, pa_bias and
+pa_cgdiv from their schematics with estimated wire loads. The rows of pa_idle, pa_sp and pa_ac are
+printed by `python3 tools/results_table.py` from the run's values.csv; the pa_sweep rows
+(OP1dB, PAE, HD2, stress, f0 on vdd) are read from its post logs
+(build/signoff/piaro/spec/pa_sweep/CORNER/post.log), because a row with a corner that gave no value
+is left out of values.csv. The supply reaches the chip through a 0.5 nH bond wire in every bench.
 
 | row | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| OP1dB, dBm (>= 13) | 15.8 | 7.131 | 10.83 | 19.11 | 17.32 |
-| PAE at OP1dB, % (>= 18) | 19.22 | 5.323 | 11.12 | 27.69 | 19.27 |
-| gain S21, dB (>= 16) | 21.27 | 17.43 | 23.24 | 24.11 | 18.43 |
-| HD2 at OP1dB, dBc (<= -30) | -48.64 | -44.52 | -43.6 | -46.07 | -43.8 |
-| lv stress, V (<= 1.5) | 1.167 | 0.8824 | 0.9725 | 1.399 | 1.523 |
-| hv stress, V (<= 3.6) | 2.835 | 2.058 | 2.272 | 3.556 | 3.238 |
-| least Mu 0.5-15 GHz (>= 1) | 1.011 | 1.011 | 1.012 | 1.012 | 1.011 |
-| PS Iq, mA (25.5-34.5) | 29.95 | 29.68 | 29.56 | 30.18 | 30.24 |
-| PS Iq, 30 mismatch samples, mA (25.5-34.5) | 29.13..31.16 |  |  |  |  |
-| quiescent power, mW (<= 110, tt) | 82.42 |  |  |  |  |
-| S11, dB (<= -10, stretch) | -12.58 | -13.25 | -12.15 | -11.93 | -13.04 |
-| bias loop PM, deg (>= 45, own row) | 79.97 | 80.41 | 80.52 | 79.66 | 79.82 |
-| f0 on the chip's vdd at OP1dB, V (<= 0.1, own row) | 0.02193 | 0.007309 | 0.01566 | 0.0391 | 0.02149 |
-| drain impedance at 2f0, ohm (<= 3, own row) | 0.6342 | 1.273 | 1.374 | 1.375 | 1.273 |
+| OP1dB, dBm (>= 13) | 17.51 | 14.22 | no result | 19.02 | 17.83 |
+| PAE at OP1dB, % (>= 18) | 25.29 | **17.3** | no result | 29.02 | 22.39 |
+| gain S21, dB (>= 16) | 21.29 | 17.65 | 23.15 | 23.61 | 18.43 |
+| HD2 at OP1dB, dBc (<= -30) | -53.92 | -44.73 | no result | -52.96 | -47.2 |
+| lv stress, V (<= 1.5) | 1.042 | 0.9599 | no result | 1.153 | 1.249 |
+| hv stress, V (<= 3.6) | 3.353 | 2.657 | no result | **4.035** | 3.5 |
+| least Mu 0.5-15 GHz (>= 1) | 1.021 | 1.02 | 1.022 | 1.022 | 1.019 |
+| PS Iq, mA (25.5-34.5) | 30.06 | 29.79 | 29.66 | 30.27 | 30.35 |
+| PS Iq, 30 mismatch samples, mA (25.5-34.5) | 29.22..30.95 |  |  |  |  |
+| quiescent power, mW (<= 110, tt) | 76.97 |  |  |  |  |
+| S11, dB (<= -10, stretch) | -11.53 | -13.14 | -10.6 | -10 | -12.63 |
+| bias loop PM, deg (>= 45, own row) | 77.58 | 78.05 | 77.93 | 77.11 | 77.5 |
+| f0 on the chip's vdd at OP1dB, V (<= 0.1, own row) | 0.0652 | 0.03969 | no result | 0.0878 | 0.06018 |
+| drain impedance at 2f0, ohm (<= 3, own row) | 0.5029 | 1.008 | 1.052 | 1.057 | 1.003 |
 
 Corners: tt (1.9 V, 27 C); ss_hot (1.7 V, 105 C, passives wcs); ss_cold (1.7 V, -40 C, bcs);
-ff_cold (2.1 V, -40 C, bcs); ff_hot (2.1 V, 105 C, wcs). In the first cut every binding row but the
-model's is met at tt. The rows missed at some corner are listed, with their worst figure and
-reason, in `signoff/pending`; the parts of the specification not built yet are listed there too.
-The answer to each finding of the design review is in the review table, `doc/design_review.rst`.
-Plots (schematic, first cut, tt): `doc/plots/sweep_tt.png` (`make sweep`) and
-`doc/plots/stab_tt.png` (`make stab`); the drawn power stage (layout, its row of 26 columns):
-`doc/plots/pa_power_layout.png` (`make layout-plot`).
+ff_cold (2.1 V, -40 C, bcs); ff_hot (2.1 V, 105 C, wcs). Bold: missed. "No result": pa_sweep at
+ss_cold did not end within its 25 minutes (its transient rings and slows tenfold; design notes,
+note 25). Every miss stands with its reason in `signoff/pending`, with the parts of the
+specification not built yet. The drawn power stage alone, `signoff run signoff/pa_power.toml`:
+SIGNOFF PASS (drc, lvs, pex, the replica's ratio 11.00 at the five corners). The answer to each
+finding of the design review is in the review table, `doc/design_review.rst`; failures, the sizing
+study, the crossing runs and the attempts at the missed rows are in `doc/design-notes.md`.
+Plots (extracted, tt, from this run's folders): `doc/plots/sweep_tt.png` and
+`doc/plots/stab_tt.png` (the posts' --png, as `make sweep` and `make stab` do); the drawn power
+stage (its row of 26 columns): `doc/plots/pa_power_layout.png` (`make layout-plot`).
 
 ## Set-up
 

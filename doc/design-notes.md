@@ -207,8 +207,10 @@ other passive extreme (`_bcs`, `_wcs`), ff meets 1.7 V and ss meets 2.1 V. The f
 lock's rows and the project's own for these figures: gain, mu, mu_band, iq_ps, bias_pm,
 replica_ratio, and the stretch row s11. It is a study, not a sign-off.
 
-Schematic cells with pa_power extracted, run `make crossing` (`signoff sim study/crossing.toml`,
-`--out build/h8/x`; table in build/h8/x.md):
+Schematic cells with pa_power extracted, run `make crossing` (`signoff sim study/crossing.toml`),
+made with the networks of that hour: the same design but Cp 1.0 pF (now 0.8 pF) and the damping at
+80 ohm as now. Cp moves the load line, not the bias, the divider or the loop, so the columns but
+s21, s11 and Mu stand for the final design; the S-parameter columns were not rerun:
 
 | corner | process, vdd, temp, passives | s21 dB | s11 dB | mu_min | mu_band_min | iq_ps mA | iq_drv mA | bias_pm deg | vcg_ps V | vcg_drv V | string mA | rc_ps / rc_drv ns |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -323,7 +325,29 @@ its load is Ld's tank, whose parallel resistance (Q w0 Ld, about 170 ohm) is set
 and the power stage's gate capacitance, so the f0 current it needs for the gate's swing is about 6
 mA; with an Iq of 7 mA in class AB that is 11-12 mA of DC. It is 1 to 2 points of PAE at ss_hot.
 
-CORNERS_RESULTS
+The design as committed, extracted core, CI run (`signoff run signoff/piaro.toml -j 8` on a clean
+clone; the README's table): OP1dB 17.5 / 14.2 / - / 19.0 / 17.8 dBm and PAE 25.3 / 17.3 / - / 29.0 /
+22.4 % at tt / ss_hot / ss_cold / ff_cold / ff_hot (ss_cold: no result, note 25); hv stress 4.035 V
+at ff_cold; lv stress at most 1.249 V (ff_hot); gain at least 17.65 dB (ss_hot); Mu at least 1.019;
+the driver's DC at compression 12.7-17.5 mA and its compression 0.46 dB at ss_hot and 0.51 dB at
+ff_hot (DR16, DR18 missed); settle_db_max at most 0.028 dB. pa_sweep's time a corner in that run,
+eight jobs on eight cores: 16 to 22 minutes (DR21 asks for 15 on one idle core; a single idle run
+of the same 195 ns takes about 13).
+
+Rows still missed, with their attempts (the first cut's were attempt 1):
+- **pae at ss_hot, 17.3 %.** Attempt 2: the re-sized stage with the networks retuned on the
+  extracted core (13.4 dB of gain at first, note 23). Attempt 3: load line and damping stepped
+  (table above): 18.6 % at best, with no damping, which rings at ff_hot (note 25). What binds: the
+  output network's 1.8-1.9 dB (Q = 10 coils; Lm in series with about 10 ohm alone is 0.6 dB) and
+  the driver's 13 mA at compression (about 1.5 points).
+- **stress_hv at ff_cold, 4.035 V.** Attempt 2 (the re-size) raised it from the first cut's 3.556
+  V: the bigger stage compresses at 19 dBm with a 2.0 V drain swing on 2.1 V. Attempt 3, a lower
+  load line at ff_cold (pa_sweep's deck, no damping): Cp 0.8 pF 4.058 V, Cp 1.3 pF 3.739 V (OP1dB
+  20.3 dBm, the stage compressing on current); still over, and at ss_hot a lower load line costs
+  PAE (Cp 1.15 pF: 17.0 % against 18.5 % at 0.8 pF, table above). What binds: the
+  load line that gives ss_hot its 13 dBm lets ff_cold swing to 2 vdd; a corner-dependent load or
+  cascode gate is the next lever.
+- **ss_cold, no result** (note 25): attempts Rdmp 80, 32, 50 and 60 ohm.
 
 ## Wire loads (DR17)
 
