@@ -70,13 +70,19 @@ signoff: venv build
 	signoff run signoff/piaro.toml -j $(JOBS)
 
 # In order, whatever make's -j: the tests, the build, then both sign-off runs (both run, so that
-# CI prints both verdicts). signoff exits 0 on PASS and OPEN, non-zero on FAIL and ERROR.
+# CI prints both verdicts). The drawn stage's run goes beside the amplifier's on the cores that the
+# amplifier's five pa_sweep jobs leave (PA_POWER_JOBS); its lines are printed after the amplifier's.
+# signoff exits 0 on PASS and OPEN, non-zero on FAIL and ERROR.
+PA_POWER_JOBS ?= 3
 check: venv
 	$(MAKE) test
 	$(MAKE) build
+	mkdir -p build/check
 	status=0; \
+	signoff run signoff/pa_power.toml -j $(PA_POWER_JOBS) > build/check/pa_power.log 2>&1 & pid=$$!; \
 	signoff run signoff/piaro.toml -j $(JOBS) || status=1; \
-	signoff run signoff/pa_power.toml -j $(JOBS) || status=1; \
+	wait $$pid || status=1; \
+	cat build/check/pa_power.log; \
 	exit $$status
 
 # The power-stage sizing study (not CI): signoff sim's lines, kept in $(STUDY_OUT).log, then as

@@ -25,10 +25,10 @@ XCG ac vss cmim c={cgnd}
 
 * interstage: driver drain coil Ld from the driver's own supply (resonates the driver's drain and
 * the power stage's gate capacitance at f0, and feeds the driver's DC), series coupling Cc, and at
-* the power-stage gate a damping branch Rdmp + Cdmp to vss. Rdmp 80 ohm: the 50 ohm S-parameters are
-* stable with any Rdmp (Mu at least 1.014), but pa_sweep's transient slows tenfold at some corners,
-* its time step held down by ringing: at ss_cold with 50-80 ohm, at ff_hot with 32 ohm or with 300
-* ohm and more. No value served both; 80 ohm keeps the most rows (design notes, pending).
+* the power-stage gate a damping branch Rdmp + Cdmp to vss. Mu does not depend on Rdmp (pa_sp, 80
+* ohm to open, design notes 25). Rdmp 300 ohm beside Ld's own loss (Q w0 Ld, about 170 ohm) holds
+* the tank's Q near 6.4 (coil and branch alone) should the coil's Q come out above 10, for 0.3
+* point of PAE at ss_hot against none (pa_sweep, Rin 160 ohm); 80 ohm cost 1.3 points and 1.7 dB.
 .subckt interstage vdd dd gate vss ld=0.4n cc=6p rdmp=60 cdmp=3p
 XLD vdd dd coil l={ld}
 XCC dd gate cmim c={cc}

@@ -279,19 +279,27 @@ with the top's parameters changed (pa_sp and pa_ac in seconds, pa_sweep in about
     which takes the damping out, is no longer caught by the mu row and stands on the pending list;
     driver_supply_on_rail plants the slip that the mu row now catches (Mu 0.87 at ff_cold with 80
     ohm of damping, 0.991 with 32 ohm; pa_sp with Ld on vdd).
-25. **pa_sweep's transient slows tenfold at some corners, with a damping that depends on the
-    corner.** 2 ns of the deck at -13 dBm (the extracted core; about 4.5 s a ns when it runs well):
-    at ff_hot 32 ohm and 300 ohm or none run at 42-60 s a ns, 50-80 ohm at 4.7-5.4; at ss_cold
-    32 ohm runs at 3.7, 50-80 ohm at about 70. The time step is held down by a ringing that the
-    50 ohm S-parameters do not show: Mu stays at least 1.014 at every corner with any damping, but
-    Mu holds only for a circuit with no poles of its own in the right half-plane, and the ringing
-    says this one may have them (not traced further in this issue). Attempts: Rdmp 80 ohm (the
-    sign-off run with it had pa_sweep complete at tt, ss_hot, ff_cold and ff_hot and not finish the
-    coarse pass at ss_cold in 20 minutes); 32 ohm (complete at tt, ss_hot, ss_cold, ff_cold; ff_hot
-    not past its coarse pass in 19 minutes; S21 at ss_hot 15.71 dB, under the 16 dB limit, PAE 15.2
-    %); 50 and 60 ohm (2 ns tests only: ff_hot fast, ss_cold slow). Kept: 80 ohm. pa_sweep at
-    ss_cold stands on the pending list. The mu row does not catch ps_gate_undamped (listed miss); a
-    transient check for self-ringing (a step into a quiet amplifier) is the next attempt.
+25. **pa_sweep's transient slowed tenfold at some corners and damping values: the matrix solver,
+    not the circuit.** 2 ns of the deck at -13 dBm (the extracted core; about 4.5 s a ns when it
+    ran well): at ff_hot 32 ohm and 300 ohm or none ran at 42-60 s a ns, 50-80 ohm at 4.7-5.4;
+    at ss_cold 32 ohm at 3.7, 50-80 ohm at about 70. It was first read as a ringing that the 50
+    ohm S-parameters miss; that reading was wrong. `rusage all` on 0.6 ns of the same deck (ss_cold,
+    80 ohm against 32 ohm) gave the same 597 against 584 iterations and 198 against 197 accepted
+    time points, but 38.7 s against 0.35 s of matrix factoring: with ngspice's default pivtol of
+    1e-13 a pivot fell under it at each step, and the solver ordered the matrix anew every time.
+    Either 1 pS from every node to ground (`rshunt=1e12`) or `pivtol=1e-20` cured it (3.1-3.8 s), at
+    ss_cold with 80 ohm, ff_hot with no damping and ff_hot with 32 ohm alike; with pivtol the output
+    agreed with the slow run to seven digits at the points printed, with rshunt to five. A
+    tighter relative pivot (pivrel 0.1) also cured it; a looser one (1e-5) and gmin 1e-10 did not;
+    a stray 1e12 ohm on each node of one cell cured it for pa_power or pa_driver and not for
+    pa_bias or pa_cgdiv, so no single high-impedance node is to blame. Fix: `pivtol=1e-20` in the
+    sign-off configuration's options (every bench). With it pa_sweep at ss_cold ended (19.6
+    minutes, five runs on the machine): OP1dB 16.29 dBm, PAE 26.15 %, hv stress 3.02 V; and
+    pa_sweep at ff_cold gave the CI run's figures to four digits (19.018 dBm, 29.016 %, 4.036 V).
+    Mu does not depend on the damping at all (pa_sp at the five corners with 80, 150, 300 ohm and
+    none: mu_min 1.019-1.022 and mu_band_min 1.138-1.188, equal to three digits for every value),
+    so the planted fault ps_gate_undamped, which takes the damping out, is caught by no row (listed
+    miss); the damping's value is chosen on gain and PAE (below).
 26. **pa_sweep took 69 minutes a corner with the extracted core** (DR21 asks for 15). The kit's RF
     devices are simulated finger by finger: 971 PSP instances cost 5 s a ns of transient against
     0.3 s with the schematic's m-multiplied units (timed on a 6 ns transient, ss_hot). Fixes: M4's
@@ -319,8 +327,13 @@ ss_hot, the extracted core; Lsh 0.25 nH, Lm 0.55 nH):
 | none | 0.85 | 14.65 | 18.54 | 11.7 | 0.18 | 1.09 | 2.67 |
 | none | 0.77 | 14.59 | 18.59 | 11.4 | -0.06 | 1.13 | 2.70 |
 | none | 0.7 | 14.48 | 18.49 | 11.4 | -0.08 | 1.18 | 2.74 |
+| 300 | 0.8 | 14.52 | 18.26 | 11.8 | 0.11 | 1.10 | 2.68 |
+| none | 0.8 | 14.62 | 18.60 | 11.4 | -0.06 | 1.11 | 2.68 |
 
-Chosen: damping 80 ohm (note 25), Cp 0.8 pF; the sign-off run gives its figures. The driver still draws 11-12 mA at compression against DR18's 8 mA:
+The last two rows were made with the solver mended (note 25; the 195 ns deck, Rin 160 ohm). Chosen: damping 300 ohm, Cp 0.8 pF, and the input shunt Rin 140 ohm instead of
+160, which gives back the input match that less damping takes (pa_sp, S11 at ff_cold -9.60 dB with
+300 and 160 ohm, -10.63 with 300 and 140; S21 0.27-0.29 dB lower at every corner). The sign-off run gives
+the figures. The driver still draws 11-12 mA at compression against DR18's 8 mA:
 its load is Ld's tank, whose parallel resistance (Q w0 Ld, about 170 ohm) is set by the coil's Q
 and the power stage's gate capacitance, so the f0 current it needs for the gate's swing is about 6
 mA; with an Iq of 7 mA in class AB that is 11-12 mA of DC. It is 1 to 2 points of PAE at ss_hot.
