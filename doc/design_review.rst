@@ -23,12 +23,20 @@ first cut, schematic, CI run
 re-sized sign-off run
     The final design (22 + 2 M3 units of 80u, 16 fingers of 5u; M4 200u a unit, 10 fingers of
     20u; N = 11; pa_cgdiv on a two-diode foot; the networks of ``spice/piaro.spice``: input Cin
-    4.7 pF, Lin 1.4 nH, Rin 160 ohm; interstage Ld 0.56 nH, Cc 2.5 pF, Rdmp 80 ohm + Cdmp 2.8 pF,
+    4.7 pF, Lin 1.4 nH, Rin 140 ohm; interstage Ld 0.56 nH, Cc 2.5 pF, Rdmp 300 ohm + Cdmp 2.8 pF,
     the driver on its own supply vddd, 3 ohm and 40 pF; Lsh 0.25 nH, L2 0.15 nH, L3 0.15 nH;
     Lm 0.55 nH, Cp 0.8 pF); extracted pa_power with ``pa_power_r``, the other cells schematic
-    with wire loads. Its figures are those of run D, the CI run on a clean clone of this design:
-    the table on the project's front page, section "Results", and ``signoff/pending``. The
-    entries below quote runs A and B, made while the design was closed (design notes 23-27):
+    with wire loads; the solver's pivot tolerance 1e-20 (design notes, note 25). Its figures are
+    those of run E, the CI run on a clean clone of this design: the table on the project's front
+    page, section "Results", and ``signoff/pending``. The entries below quote runs A and B, made
+    while the design was closed (design notes 23-27), then run E:
+
+    run E (the design as committed, CI run)
+        ``.ci/run`` on a clean clone (rc 0, 24 min 16 s): ``signoff run signoff/piaro.toml -j 8``,
+        five corners, 30 mismatch samples and the planted faults, verdict SIGNOFF OPEN (stress_hv
+        at ff_cold, model_op1db not built, fault ps_gate_undamped not caught: every failure on
+        signoff/pending), and ``signoff run signoff/pa_power.toml -j 3`` beside it, SIGNOFF PASS.
+        Figures from the run's ``spec/values.csv``, post logs and pa_ac logs.
 
     run A (an attempt with Rdmp 32 ohm; not the design)
         ``signoff sim signoff/piaro.toml pa_sweep pa_sp pa_ac --samples 0 -j 7 --out build/r32``,
@@ -94,9 +102,10 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
          (most current).
        - re-sized, run A (extracted pa_power): 0.052 V at ss_hot, 0.060 V at ss_cold, 0.073 V at
          tt, 0.084 V at ff_cold; ff_hot no result (run stopped before its first window).
-       - Verdict (op1db, pae): the drop is at most 84 mV, under the first cut's 118 mV; op1db met
-         at the four corners with a figure (DR3); pae missed at ss_hot, 15.17 % (DR18), which is
-         not Lsh's 52 mV.
+       - re-sized, run E: 0.059 V at ss_hot, 0.063 V at ss_cold, 0.077 V at tt, 0.084 V at ff_hot,
+         0.085 V at ff_cold.
+       - Verdict (op1db, pae): the drop is at most 85 mV, under the first cut's 118 mV; op1db and
+         pae met at the five corners (run E).
 
    * - DR2 retuning the traps detunes them
      - Moving C2 by 20 % raises \|Z(2f0)\| from 3 to 15 ohm and HD2 by about 14 dB (-38 to
@@ -116,9 +125,11 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
        - re-sized, run A (extracted pa_power), f0 / 2f0 / 3f0: tt 13.31 / 0.50 / 26.93 ohm;
          ss_hot 12.18 / 1.01 / 19.36 ohm; ss_cold 14.40 / 1.05 / 28.29 ohm; ff_cold 14.49 / 1.06 /
          28.05 ohm; ff_hot 12.28 / 1.00 / 22.12 ohm.
-       - Verdict (z2f0, at most 3 ohm): met at the five corners (at most 1.06 ohm, ff_cold). hd2
-         (at most -30 dBc): met at the four corners with a figure, -44.04 dBc at ss_hot to
-         -53.24 dBc at tt; ff_hot no result.
+       - re-sized, run E, f0 / 2f0 / 3f0: tt 12.86 / 0.50 / 27.23 ohm; ss_hot 11.68 / 1.01 / 19.51
+         ohm; ss_cold 14.17 / 1.05 / 28.51 ohm; ff_cold 14.34 / 1.06 / 28.17 ohm; ff_hot 11.76 /
+         1.00 / 22.33 ohm. hd2 -45.20 dBc (ss_hot) to -54.85 dBc (tt).
+       - Verdict (z2f0, at most 3 ohm): met at the five corners (at most 1.06 ohm, ff_cold). hd2 (at
+         most -30 dBc): met at the five corners (run E).
 
    * - DR3 a 16 ohm load misses OP1dB at ss_hot
      - At 1.7 V the cascode's knee is about 0.6 V: 14.9 dBm saturated at the drain, about
@@ -135,7 +146,10 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
          at the stage's own 1 dB point.
        - re-sized, run A (extracted pa_power): 13.49 dBm at ss_hot, 16.11 dBm at ss_cold (tt
          17.31, ff_cold 18.92 dBm; ff_hot no result).
-       - Verdict (op1db, at least 13 dBm): met at ss_hot (0.49 dB of margin) and ss_cold.
+       - re-sized, run E: 14.52 dBm at ss_hot, 16.35 dBm at ss_cold (tt 17.57, ff_cold 19.04, ff_hot
+         17.95 dBm).
+       - Verdict (op1db, at least 13 dBm): met at the five corners, 1.52 dB of margin at ss_hot (run
+         E).
 
    * - DR4 hv drain-to-bulk stress at 2.1 V
      - A knee-limited swing peaks at 2(2.1 - 0.1) - 0.3 = 3.7 V at ff_cold, over 3.6 V.
@@ -151,8 +165,11 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
        - re-sized, run A (extracted pa_power): 4.006 V at ff_cold, M4 drain to bulk
          (``xdut.xps.xcore.xm4``; the driver's M2 3.41 V); ff_hot no result (run stopped before its
          first window). Other corners: tt 3.307 V, ss_cold 2.977 V, ss_hot 2.591 V.
-       - Verdict (stress_hv, at most 3.6 V): **missed** at ff_cold (4.006 V, 0.41 V over); met at
-         tt, ss_hot, ss_cold; ff_hot not answered.
+       - re-sized, run E: 4.051 V at ff_cold, 3.514 V at ff_hot; tt 3.379 V, ss_cold 3.038 V, ss_hot
+         2.684 V.
+       - Verdict (stress_hv, at most 3.6 V): **missed** at ff_cold (4.051 V, 0.45 V over; three
+         attempts in the design notes, "Closing the corners"; on signoff/pending); met at the other
+         four corners, ff_hot with 0.09 V of margin (run E).
 
    * - DR5 replica mismatch fills the window
      - A replica of 1/50 gives sigma(Vth) 3.4 mV and the kit draws a length error once per
@@ -172,8 +189,10 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
        - make lvs pex, run C (extracted cell): replica_ratio 11.00 at the five corners (10.67 to
          11.33); replica_ratio_mismatch, 30 samples at tt, mean - 3 sigma 10.518, mean + 3 sigma
          11.476 (10.45 to 11.55).
-       - Verdict: iq_ps_mismatch (25.5 to 34.5 mA) met; iq_ps met at the five corners;
-         replica_ratio and replica_ratio_mismatch met.
+       - re-sized, run E (pa_idle, 30 samples at tt and the five corners): the same figures as run B
+         (29.22-30.95 mA; 29.66-30.35 mA at the corners).
+       - Verdict: iq_ps_mismatch (25.5 to 34.5 mA) met; iq_ps met at the five corners; replica_ratio
+         and replica_ratio_mismatch met (run E, and its pa_power run: SIGNOFF PASS).
 
    * - DR6 lv devices across the rails
      - en and the trim bits are CMOS levels at vdd: an lv switch or inverter sees 1.7-2.1 V at
@@ -192,8 +211,10 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
          are M1 (5), M3 (22) and the replica CS (2) only. Largest lv figure (``vlv_max_v``): tt
          1.018 V (M1 drain to source), ss_hot 0.907 V (M1 gate to source), ss_cold 0.989 V (M3 gate
          to source), ff_cold 1.146 V (M3 drain to gate); ff_hot no result.
-       - Verdict (stress_lv, at most 1.5 V): met at tt, ss_hot, ss_cold and ff_cold; ff_hot, the
-         corner the row is set by (DR8), not answered.
+       - re-sized, run E: largest lv figure (``vlv_max_v``) 0.995 V ss_hot, 1.031 V ss_cold, 1.067 V
+         tt, 1.160 V ff_cold, 1.274 V ff_hot.
+       - Verdict (stress_lv, at most 1.5 V): met at the five corners, 0.23 V of margin at ff_hot
+         (run E).
 
    * - DR7 en low leaves lv devices under a floating cascode
      - With en low and the divider's foot open vcg rises to 2.1 V and the CS drains float to
@@ -211,7 +232,10 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
          others under 0.009 uA); the largest lv voltage 2.66 mV (ss_hot); hv devices at most the
          supply (1.7-2.1 V).
        - ``pending: cgdiv_check`` (vnode_off_mv, five corners): not in runs A-C.
-       - Verdict: no limit is named (no row of the lock); the figures match the first cut's.
+       - re-sized, run E (pa_idle, five corners): idd_off_ua at most 0.150 uA (ff_hot),
+         ``voff_lv_max_v`` at most 2.66 mV (ss_hot), ``voff_hv_max_v`` the supply.
+       - Verdict: no limit is named (no row of the lock); the figures match the first cut's;
+         cgdiv_check's vnode_off_mv not in run E (not a bench of the sign-off).
 
    * - DR8 corners miss lv stress and the passive spread
      - lv stress peaks with ff at 105 C, which was no corner; passives moved with the
@@ -225,8 +249,8 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
        - re-sized: the same corners (``signoff/piaro.toml`` includes the lock; the studies
          include it too). Run A: pa_sp and pa_ac at the five corners; pa_sweep at four, ff_hot
          with no result (run stopped). Run B: pa_idle and bias_loop at the five corners.
-       - Verdict: **missed** for pa_sweep at ff_hot (no figure for stress_lv, stress_hv, op1db, pae,
-         hd2, vdd_rf there); every other bench at every corner.
+       - re-sized, run E: every bench of ``signoff/piaro.toml`` at the five corners, pa_sweep too.
+       - Verdict: met; every bench gave its figures at every corner (run E).
 
    * - DR9 nothing sees the replica loop
      - A loop that oscillates at MHz still reads 30 mA at an operating point; pa_sweep's short
@@ -244,13 +268,17 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
          UGF 85.5 (ss_hot) to 133.1 MHz (ff_cold).
        - Crossing runs (Rdmp 80 ohm, an earlier Cp): bias_pm_deg 76.2-79.1 deg, iq_ps
          29.66-30.35 mA at the eight crossings.
-       - Verdict (bias_pm, at least 45 deg): met at the five corners and the eight crossings.
+       - re-sized, run E: bias_pm_deg 77.11 (ff_cold) to 78.05 deg (ss_hot); rg_pp_mv at most 2.5e-9
+         mV (ss_cold).
+       - Verdict (bias_pm, at least 45 deg): met at the five corners (run E) and the eight
+         crossings.
 
    * - DR10 a series LC cannot match the gate
      - M1 presents about 0.3 pF with 3-5 ohm of real part: a series LC gives S11 about -5 dB.
      - low (s11, stretch)
      - match_in: high-pass L-section (series Cin 4.7 pF, shunt Lin 1.4 nH) with a 160 ohm shunt
-       Rin at the gate, both to an AC ground (final design; design notes, note 23).
+       Rin at the gate, both to an AC ground (design notes, note 23); Rin 140 ohm since the
+       damping rose to 300 ohm (design notes, "Closing the corners").
      - pa_sp ``s11_db`` at every corner.
 
        - first cut, schematic, CI run: -11.9 dB (ff_cold) to -13.2 dB (ss_hot).
@@ -258,8 +286,10 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
          (ss_cold), -12.17 dB (tt), -13.14 dB (ff_hot), -13.60 dB (ss_hot).
        - Crossing runs (Rdmp 80 ohm, an earlier Cp): -9.88 dB at ff_cold_1v7, -10.36 to
          -13.04 dB at the other seven.
-       - Verdict (s11, stretch, at most -10 dB): met at the five corners (0.61 dB of margin at
-         ff_cold); missed at the crossing ff_cold_1v7 with the earlier network.
+       - re-sized, run E (Rin 140 ohm, Rdmp 300 ohm): -10.63 dB (ff_cold), -11.30 dB (ss_cold),
+         -12.28 dB (tt), -13.59 dB (ff_hot), -14.23 dB (ss_hot).
+       - Verdict (s11, stretch, at most -10 dB): met at the five corners, 0.63 dB of margin at
+         ff_cold (run E); missed at the crossing ff_cold_1v7 with the earlier network, not re-run.
 
    * - DR11 networks cost more gain than budgeted
      - With Q = 10 coils the networks cost 3.5-4 dB, leaving S21 about 16.3 dB at ss_hot.
@@ -275,9 +305,13 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
          1.94 dB of loss (``s21_ac_db`` 15.71 dB); active gain 30.1 dB, networks 14.2 dB. At tt:
          6.91, 18.06, 7.05, 17.71, 1.97 dB.
        - Crossing runs (Rdmp 80 ohm, an earlier Cp): 17.46 (ff_hot_1v7) to 23.09 dB.
-       - Verdict (gain, at least 16 dB): **missed** at ss_hot (15.71 dB, 0.29 dB short); met at
-         the other four corners. The networks cost 14.2 dB at ss_hot, far over the budget of
-         3.5-4 dB, most of it in the input match and the interstage.
+       - re-sized, run E, pa_sp ``s21_db``: 18.59 dB at ss_hot; 19.39 ff_hot, 22.10 tt, 23.74
+         ss_cold, 24.22 dB ff_cold. pa_ac at ss_hot: input match 6.52 dB of loss, driver 16.31 dB,
+         interstage 4.43 dB of loss, power stage 15.34 dB, output network 1.94 dB of loss
+         (``s21_ac_db`` 18.59 dB).
+       - Verdict (gain, at least 16 dB): met at the five corners, 2.59 dB of margin at ss_hot (run
+         E). The networks cost 12.9 dB at ss_hot, over the plan's 3.5-4 dB; the active gain of 31.7
+         dB carries it.
 
    * - DR12 a power step does not settle in time
      - Bias nodes of 100-150 ns shift with each RF step; with 0.5 us a step, 25 steps exceed
@@ -301,8 +335,10 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
          (seven jobs in parallel, from the folder's file times): ss_hot 14.2, ss_cold 16.2, tt
          18.1, ff_cold 21.7; ff_hot had not ended its first window when the run was stopped after
          about 22 minutes.
-       - Verdict: the fine steps settle to 0.03 dB (more than the first cut's 0.0016 dB, with
-         steps of 11 ns); tau at most 19.7 ns met (cgdiv_check); run time see DR21.
+       - re-sized, run E (170 ns: 7 coarse steps, 9 fine steps of 11.25 ns): settle_db_max 0.018
+         (tt) to 0.022 dB (ss_cold).
+       - Verdict: the fine steps settle to 0.022 dB (within DR12's 0.05 dB); tau at most 19.7 ns met
+         (cgdiv_check); run time see DR21.
 
    * - DR13 the slow corners compress at mid, not at the drain
      - At ss_hot vcg 1.52 V and Vgs(M4) 1.02 V put mid at 0.50 V; at the 1 dB point mid falls to
@@ -317,8 +353,10 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
        - re-sized, run A (extracted pa_power): ``mid_ps_rest_v`` 0.581 V at ss_hot, 0.614 V at
          ss_cold (0.50 V in the first cut); ``mid_drv_rest_v`` 0.583 / 0.619 V; ``vd3_f0_v`` 0.975 V
          at ss_hot, 1.436 V at ss_cold; op1db 13.49 / 16.11 dBm, pae 15.17 / 25.29 %.
-       - Verdict: op1db met at both; pae (at least 18 %) **missed** at ss_hot (15.17 %), met at
-         ss_cold.
+       - re-sized, run E: ``mid_ps_rest_v`` 0.581 V at ss_hot, 0.614 V at ss_cold;
+         ``mid_drv_rest_v`` 0.583 / 0.619 V; ``vd3_f0_v`` 1.110 V at ss_hot, 1.488 V at ss_cold;
+         op1db 14.52 / 16.35 dBm, pae 18.25 / 26.54 %.
+       - Verdict: op1db and pae met at both (run E); pae at ss_hot with 0.25 point of margin.
 
    * - DR14 the load line was chosen at tt
      - The stage alone with an ideal drive gave about 12 dBm at its drain at ss_hot; 13.5 dBm out
@@ -336,8 +374,8 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
          mu, mu_band, iq_ps, bias_pm and replica_ratio met at the eight crossings; s11 -9.88 dB at
          ff_cold_1v7 (stretch, missed); vcg_ps leaves DR15's window (1.454 to 1.882 V). pa_sweep
          did not run at the crossings.
-       - Verdict: the study's hv target (3.45 V at ff_cold) is missed by the design as well: run
-         A reads 4.006 V (DR4); op1db met at ss_hot and ss_cold (DR3).
+       - Verdict: the study's hv target (3.45 V at ff_cold) is missed by the design as well: run E
+         reads 4.051 V (DR4); op1db met at every corner (DR3).
 
    * - DR15 the cascode-gate window is empty with a plain ratio
      - M3 at ff_hot sees 2.1k - 0.37 V (1.40 V needs k <= 0.84) while mid at 0.65 V at ss needs
@@ -355,8 +393,10 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
        - Crossing runs (Rdmp 80 ohm, an earlier Cp): vcg_ps 1.454 V (ff_hot_1v7), 1.531 V
          (ff_cold_1v7), 1.807 V (ss_hot_2v1), 1.882 V (ss_cold_2v1), outside the window of about
          1.58 to 1.72 V; pa_sweep was not run there.
-       - Verdict (stress_lv, at most 1.5 V): met at ff_cold; ff_hot not answered; the crossed
-         corners' headroom and stress not answered.
+       - re-sized, run E: ff_hot ``vlv_max_v`` 1.274 V, ``g3_min_v`` -0.283 V, ``vcg_rf_v`` 0.161 V;
+         ff_cold 1.160 V, -0.101 V, 0.200 V.
+       - Verdict (stress_lv, at most 1.5 V): met at ff_hot and ff_cold (run E); the crossed corners'
+         headroom and stress not answered (pa_sweep not run there).
 
    * - DR16 the driver shares the compression
      - At the amplifier's 1 dB point at ss_hot the driver is 0.32 dB compressed and the power
@@ -370,10 +410,12 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
        - re-sized, run A (extracted pa_power), drv / ps / amp compression in dB: tt 0.28 / 1.35 /
          1.12; ss_hot 0.83 / 0.79 / 1.05; ss_cold 0.12 / 1.44 / 1.07; ff_cold -0.18 / 1.80 / 1.21;
          ff_hot no result.
-       - Verdict (driver at most 0.1 dB, or 0.4 dB counted in the load line): **missed** at
-         ss_hot (0.83 dB, the driver compressed as much as the power stage) and tt (0.28 dB);
-         ss_cold 0.12 dB within the 0.4 dB counted; met at ff_cold. The driver's Iq, run B
-         (pa_idle, DC): 6.86 (ss_hot, ss_cold) to 7.00 mA (ff_cold).
+       - re-sized, run E, drv / ps / amp compression in dB: tt -0.21 / 2.11 / 1.37; ss_hot 0.21 /
+         1.70 / 1.31; ss_cold -0.16 / 2.01 / 1.26; ff_cold -0.56 / 2.20 / 1.14; ff_hot 0.08 / 1.78 /
+         1.27.
+       - Verdict (driver at most 0.1 dB, or 0.4 dB counted in the load line): met at tt, ss_cold,
+         ff_cold and ff_hot; at ss_hot 0.21 dB, over 0.1 and within the 0.4 dB counted (run E). The
+         driver's Iq, run B (pa_idle, DC): 6.86 (ss_hot, ss_cold) to 7.00 mA (ff_cold).
 
    * - DR17 no estimated wire loads
      - The leaf cells carry no wire loads, so the first extraction moves the drain, mid and gate
@@ -403,9 +445,13 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
          ``idc_ps_ma`` 66.88 (80.6 mA, 137 mW at 1.7 V without the bias cell and divider), PAE
          15.17 %; ss_cold 13.11 and 78.56 mA (91.7 mA, 156 mW), PAE 25.29 %. tt 16.78 and 95.41 mA,
          PAE 24.27 %; ff_cold 17.80 and 109.54 mA, PAE 28.32 %; ff_hot no result.
-       - Verdict: pae (at least 18 %) **missed** at ss_hot (15.17 %), met at tt, ss_cold,
-         ff_cold; the driver's 8 mA and the 110 mW budget **missed** at every corner with a
-         figure (the driver's 11-12 mA is its tank's, design notes, "Closing the corners").
+       - re-sized, run E: ``idc_drv_ma`` / ``idc_ps_ma`` at compression 11.96 / 76.00 mA at ss_hot
+         (PAE 18.25 %), 11.56 / 82.20 ss_cold (26.54 %), 13.85 / 100.42 tt (25.77 %), 14.63 / 111.65
+         ff_cold (29.37 %), 15.76 / 108.43 ff_hot (23.03 %).
+       - Verdict: pae (at least 18 %) met at the five corners (run E), 0.25 point of margin at
+         ss_hot; the driver's 8 mA **missed** at every corner (11.6-15.8 mA, its tank's, design
+         notes, "Closing the corners") and the 110 mW budget missed at ss_hot (88 mA with the power
+         stage, about 150 mW at 1.7 V).
        - Quiescent, run B (pa_idle, DC): ``pdc_q_mw`` 76.97 mW at tt; row pdc_quiescent (at most
          110 mW) met.
 
@@ -424,8 +470,11 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
          8 GHz), 1.187 ss_cold, 1.187 ff_cold (at 2 GHz), 1.188 tt (8 GHz); mu_min 1.019-1.022 at
          12.6-15 GHz.
        - Crossing runs (Rdmp 80 ohm, an earlier Cp): mu_band_min 1.081-1.167, mu_min 1.014-1.016.
-       - Verdict (mu_band, at least 1.05; mu, at least 1): met at the five corners and the eight
-         crossings. Mu does not see the ringing that a missing damping leaves (R2-1).
+       - re-sized, run E: mu_band_min 1.138 (ss_hot) to 1.189 (tt); mu_min 1.019 (ff_hot) to 1.022
+         (ss_cold).
+       - Verdict (mu_band, at least 1.05; mu, at least 1): met at the five corners (run E) and the
+         eight crossings. Mu does not depend on the damping (design notes, note 25), so the planted
+         fault that takes it out is caught by no row (R2-1).
 
    * - DR20 a wider M4 drowns the output network
      - 6.25 times M4's width puts 9.4 pF on the drain: Lsh 0.052 nH, the output network about
@@ -440,9 +489,12 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
          (ff_cold), of it ``out_coil_loss_db`` 1.77-1.80 dB; drain impedances in DR2;
          ``ps_drain_share_pct`` 86.1 % ss_hot, 88.9 % ff_hot, 102.9 % tt, 117.9 % ss_cold,
          119.6 % ff_cold (a share over 100 % is not explained by this run).
-       - Verdict (ps_drain_share_pct, at least 90 %): **missed** at ss_hot (86.1 %) and ff_hot
-         (88.9 %); read as met at tt, ss_cold and ff_cold, where the figure over 100 % still
-         needs its cause.
+       - re-sized, run E: ``out_loss_db`` 1.94 (ss_hot, ff_hot) to 2.02 dB (ss_cold, ff_cold), of it
+         ``out_coil_loss_db`` 1.77-1.80 dB; ``ps_drain_share_pct`` 86.1 % ss_hot, 88.9 % ff_hot,
+         102.9 % tt, 117.9 % ss_cold, 119.6 % ff_cold.
+       - Verdict (ps_drain_share_pct, at least 90 %): **missed** at ss_hot (86.1 %) and ff_hot (88.9
+         %); read as met at tt, ss_cold and ff_cold, where the figure over 100 % still needs its
+         cause (run E, as run A).
 
    * - DR21 the longest run outgrows its budget
      - pa_sweep's time grows with the device count: 12.1 min at ff_cold with 69 instances, about
@@ -458,9 +510,15 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
          times, since ``build/r32.log`` holds only ``exit 143``): ss_hot 14.2, ss_cold 16.2, tt
          18.1, ff_cold 21.7 min; ff_hot had not written its first window (15 ns) when the run was
          stopped after about 22 minutes.
-       - Verdict (the bench's 25 minutes): met at four corners; ff_hot not answered. Its first
-         window was not reached in about 21 minutes; whether that is the ringing of design notes,
-         note 25, is not traced in this run.
+       - re-sized, run E (170 ns a corner; eight jobs on eight cores, from the folders' file times):
+         ss_hot 15, ss_cold 17, ff_hot 18, tt 19, ff_cold 22 minutes. With one other run on the
+         machine: ss_hot 14.4, ff_hot 16.5 minutes. The slow-down that had pa_sweep at ss_cold (and
+         ff_hot in run A) miss its 25 minutes was the solver's re-ordering at every step, mended by
+         pivtol (design notes, note 25).
+       - Verdict (the bench's 25 minutes): met at the five corners (run E). DR21's 15 minutes on one
+         core: met at ss_hot (14.4 minutes beside one other run); not met at the other corners under
+         CI's load (17-22 minutes), and not timed alone on an idle machine. .ci/run 24 min 16 s,
+         under the issue's 30.
 
    * - R2-1 the output network's RF ground is the vdd pin
      - No on-chip bypass and an ideal supply in the benches: about 0.36 V of f0 on vdd at
@@ -478,11 +536,13 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
          64 mV tt, 87 mV ff_cold; ff_hot no result.
        - Planted faults (``signoff/piaro.toml``; not run in runs A-C, figures from design notes,
          note 24): driver_supply_on_rail is caught by mu at ff_cold (Mu 0.991 with Rdmp 32 ohm);
-         ps_gate_undamped is not caught: Mu stays at least 1.014 without Rdmp although the
-         transient rings (note 25). ``signoff/piaro.toml`` says it stands on signoff/pending as a
-         listed miss; the committed ``signoff/pending`` does not list it yet.
-       - Verdict: mu and mu_band met at the five corners; vdd_rf (at most 0.1 V) met at four,
-         ff_hot not answered.
+         ps_gate_undamped is not caught: Mu stays at least 1.014 without Rdmp (the transient's
+         slow-down then read as ringing was the solver's, note 25).
+       - re-sized, run E: mu_min 1.019-1.022, mu_band_min at least 1.138; vdd_rf_v 41 mV ss_hot, 61
+         mV ff_hot, 65 mV ss_cold, 66 mV tt, 88 mV ff_cold. Planted faults: driver_supply_on_rail
+         caught by mu (Mu 0.743 at ff_cold, 0.953 at tt); ps_gate_undamped not caught (Mu
+         1.019-1.022 without Rdmp, as with it), on signoff/pending as a listed miss.
+       - Verdict: mu, mu_band and vdd_rf (at most 0.1 V) met at the five corners (run E).
 
    * - R2-2 C-only extraction leaves out the metal resistance
      - At 130-150 mA peak the straps' resistance costs about a point of PAE, which a C-only
@@ -502,5 +562,7 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
        - re-sized, run A (extracted pa_power with the straps): pae_op1db_pct 15.17 % at ss_hot.
          ``pending: re-sized sign-off run without the straps``: none among runs A-C, so the
          straps' cost is not measured.
-       - Verdict: the straps file met (rebuilt and equal); pae with the straps **missed** at
-         ss_hot (DR18); the with-and-without comparison not answered.
+       - re-sized, run E (extracted pa_power with the straps): pae_op1db_pct 18.25 % at ss_hot;
+         the pa_power run beside it SIGNOFF PASS (the straps file rebuilt and equal).
+       - Verdict: the straps file met (rebuilt and equal); pae with the straps met at the five
+         corners (run E, DR18); the with-and-without comparison not answered.

@@ -29,49 +29,47 @@ en is a CMOS level (low turns everything off); t2 t1 t0 trim the bias, mid-code 
 
 | block | devices | source |
 |---|---|---|
-| pa_power | M3: 22 separately instanced sg13_lv_nmos units of 80u/0.13u (16 fingers), 1760u; M4: sg13_hv_nmos 200u/0.45u (20 fingers), m = 22, 4400u; replica: 2 M3 units under 2 M4 units (N = 11, 2.73 mA at Iq = 30 mA) | `xschem/pa_power.sch`; drawn in `layout/pa_power.tcl`, straps in `spice/pa_power_straps.spice` |
+| pa_power | M3: 22 separately instanced sg13_lv_nmos units of 80u/0.13u (16 fingers), 1760u; M4: sg13_hv_nmos 200u/0.45u (10 fingers of 20u), m = 22, 4400u; replica: 2 M3 units under 2 M4 units (N = 11, 2.73 mA at Iq = 30 mA) | `xschem/pa_power.sch`; drawn in `layout/pa_power.tcl`, straps in `spice/pa_power_straps.spice` |
 | pa_driver | M1: 5 of the same 80u units (400u); M2: sg13_hv_nmos 200u/0.45u, m = 5; Iq 6.8 mA | `xschem/pa_driver.sch` |
 | pa_bias | all hv: self-cascoded nmos reference from iref with 16 + 4/2/1 trim legs, pmos mirror into rd, folded pmos common gate from rd to rg, 10 pF at rg, an rppd Rb of about 2 kohm to each CS gate | `xschem/pa_bias.sch` |
 | pa_cgdiv | all hv: one string a stage from vdd through a pmos head switch, Rt, the line, Rb, to two diode-connected hv nmos in series (power stage: Rt 550 ohm, Rb 41 ohm, foot 120u/0.45u each; driver: R times 3, widths over 3); vcg_ps 1.59-1.70 V over the corners; 40 pF and 1 ohm on the power stage's line, 13 pF and 5 ohm on the driver's; en low pulls both lines to vss | `xschem/pa_cgdiv.sch` |
-| networks | input high-pass L-section with a 115 ohm gate shunt; interstage Ld 0.56 nH, Cc 3 pF, 32 ohm + 2.8 pF damping; termination Lsh 0.21 nH, trap L2 0.126 nH, tank L3 0.15 nH, C2 and C3 on their formulas; L-match Lm 0.47 nH, Cp 1.42 pF; load line about 9 ohm; 80 pF and 60 pF/1 ohm from vdd to vss | `spice/networks.spice`, `spice/piaro.spice` |
+| networks | input high-pass L-section (Cin 4.7 pF, Lin 1.4 nH) with a 140 ohm gate shunt; interstage Ld 0.56 nH from the driver's own supply (3 ohm, 40 pF), Cc 2.5 pF, 300 ohm + 2.8 pF damping; termination Lsh 0.25 nH, trap L2 0.15 nH, tank L3 0.15 nH, C2 and C3 on their formulas; L-match Lm 0.55 nH, Cp 0.8 pF; drain load 11.7-14.3 ohm (|Zd| at f0, pa_ac); 80 pF and 60 pF/1 ohm from vdd to vss | `spice/networks.spice`, `spice/piaro.spice` |
 
 ## Results (extracted power stage, CI run)
 
 Run: `signoff run signoff/piaro.toml -j 8`, made by `.ci/run` on a clean clone of the commit that
-re-sized the power chain (2026-12-23; verdict SIGNOFF OPEN). pa_power is simulated from its drawn
-layout (Magic extraction, C only) with its straps' resistance at its ports; pa_driver, pa_bias and
-pa_cgdiv from their schematics with estimated wire loads. The rows of pa_idle, pa_sp and pa_ac are
-printed by `python3 tools/results_table.py` from the run's values.csv; the pa_sweep rows
-(OP1dB, PAE, HD2, stress, f0 on vdd) are read from its post logs
-(build/signoff/piaro/spec/pa_sweep/CORNER/post.log), because a row with a corner that gave no value
-is left out of values.csv. The supply reaches the chip through a 0.5 nH bond wire in every bench.
+mended the solver's pivot tolerance and set Rdmp 300 ohm and Rin 140 ohm (2026-12-23; .ci/run rc
+0 in 24 min 16 s; verdict SIGNOFF OPEN). pa_power is simulated from its drawn layout (Magic
+extraction, C only) with its straps' resistance at its ports; pa_driver, pa_bias and pa_cgdiv
+from their schematics with estimated wire loads. Printed by `python3 tools/results_table.py` from
+the run's values.csv. The supply reaches the chip through a 0.5 nH bond wire in every bench.
 
 | row | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| OP1dB, dBm (>= 13) | 17.51 | 14.22 | no result | 19.02 | 17.83 |
-| PAE at OP1dB, % (>= 18) | 25.29 | **17.3** | no result | 29.02 | 22.39 |
-| gain S21, dB (>= 16) | 21.29 | 17.65 | 23.15 | 23.61 | 18.43 |
-| HD2 at OP1dB, dBc (<= -30) | -53.92 | -44.73 | no result | -52.96 | -47.2 |
-| lv stress, V (<= 1.5) | 1.042 | 0.9599 | no result | 1.153 | 1.249 |
-| hv stress, V (<= 3.6) | 3.353 | 2.657 | no result | **4.035** | 3.5 |
+| OP1dB, dBm (>= 13) | 17.57 | 14.52 | 16.35 | 19.04 | 17.95 |
+| PAE at OP1dB, % (>= 18) | 25.77 | 18.25 | 26.54 | 29.37 | 23.03 |
+| gain S21, dB (>= 16) | 22.1 | 18.59 | 23.74 | 24.22 | 19.39 |
+| HD2 at OP1dB, dBc (<= -30) | -54.85 | -45.2 | -49.01 | -53.69 | -47.53 |
+| lv stress, V (<= 1.5) | 1.067 | 0.9945 | 1.031 | 1.16 | 1.274 |
+| hv stress, V (<= 3.6) | 3.379 | 2.684 | 3.038 | **4.051** | 3.514 |
 | least Mu 0.5-15 GHz (>= 1) | 1.021 | 1.02 | 1.022 | 1.022 | 1.019 |
 | PS Iq, mA (25.5-34.5) | 30.06 | 29.79 | 29.66 | 30.27 | 30.35 |
 | PS Iq, 30 mismatch samples, mA (25.5-34.5) | 29.22..30.95 |  |  |  |  |
 | quiescent power, mW (<= 110, tt) | 76.97 |  |  |  |  |
-| S11, dB (<= -10, stretch) | -11.53 | -13.14 | -10.6 | -10 | -12.63 |
+| S11, dB (<= -10, stretch) | -12.28 | -14.23 | -11.3 | -10.63 | -13.59 |
 | bias loop PM, deg (>= 45, own row) | 77.58 | 78.05 | 77.93 | 77.11 | 77.5 |
-| f0 on the chip's vdd at OP1dB, V (<= 0.1, own row) | 0.0652 | 0.03969 | no result | 0.0878 | 0.06018 |
-| drain impedance at 2f0, ohm (<= 3, own row) | 0.5029 | 1.008 | 1.052 | 1.057 | 1.003 |
+| f0 on the chip's vdd at OP1dB, V (<= 0.1, own row) | 0.06577 | 0.04106 | 0.065 | 0.08793 | 0.06069 |
+| drain impedance at 2f0, ohm (<= 3, own row) | 0.503 | 1.008 | 1.052 | 1.057 | 1.003 |
 
 Corners: tt (1.9 V, 27 C); ss_hot (1.7 V, 105 C, passives wcs); ss_cold (1.7 V, -40 C, bcs);
-ff_cold (2.1 V, -40 C, bcs); ff_hot (2.1 V, 105 C, wcs). Bold: missed. "No result": pa_sweep at
-ss_cold did not end within its 25 minutes (its transient rings and slows tenfold; design notes,
-note 25). Every miss stands with its reason in `signoff/pending`, with the parts of the
-specification not built yet. The drawn power stage alone, `signoff run signoff/pa_power.toml`:
-SIGNOFF PASS (drc, lvs, pex, the replica's ratio 11.00 at the five corners). The answer to each
-finding of the design review is in the review table, `doc/design_review.rst`; failures, the sizing
-study, the crossing runs and the attempts at the missed rows are in `doc/design-notes.md`.
-Plots (extracted, tt, from this run's folders): `doc/plots/sweep_tt.png` and
+ff_cold (2.1 V, -40 C, bcs); ff_hot (2.1 V, 105 C, wcs). Bold: missed (the hv stress at ff_cold,
+M4's drain to bulk at compression; three attempts in the design notes). Every miss stands with its
+reason in `signoff/pending`, with the parts of the specification not built yet. The drawn power
+stage alone, `signoff run signoff/pa_power.toml` in the same CI run: SIGNOFF PASS (drc, lvs, pex,
+the replica's ratio 11.00 at the five corners). The answer to each finding of the design review is
+in the review table, `doc/design_review.rst`; failures, the sizing study, the crossing runs and the
+attempts at the missed rows are in `doc/design-notes.md`. Plots (extracted, tt, from the earlier
+CI run of the re-sized chain with Rdmp 80 ohm and Rin 160 ohm): `doc/plots/sweep_tt.png` and
 `doc/plots/stab_tt.png` (the posts' --png, as `make sweep` and `make stab` do); the drawn power
 stage (its row of 26 columns): `doc/plots/pa_power_layout.png` (`make layout-plot`).
 

@@ -338,29 +338,33 @@ its load is Ld's tank, whose parallel resistance (Q w0 Ld, about 170 ohm) is set
 and the power stage's gate capacitance, so the f0 current it needs for the gate's swing is about 6
 mA; with an Iq of 7 mA in class AB that is 11-12 mA of DC. It is 1 to 2 points of PAE at ss_hot.
 
-The design as committed, extracted core, CI run (`signoff run signoff/piaro.toml -j 8` on a clean
-clone; the README's table): OP1dB 17.5 / 14.2 / - / 19.0 / 17.8 dBm and PAE 25.3 / 17.3 / - / 29.0 /
-22.4 % at tt / ss_hot / ss_cold / ff_cold / ff_hot (ss_cold: no result, note 25); hv stress 4.035 V
-at ff_cold; lv stress at most 1.249 V (ff_hot); gain at least 17.65 dB (ss_hot); Mu at least 1.019;
-the driver's DC at compression 12.7-17.5 mA and its compression 0.46 dB at ss_hot and 0.51 dB at
-ff_hot (DR16, DR18 missed); settle_db_max at most 0.028 dB. pa_sweep's time a corner in that run,
-eight jobs on eight cores: 16 to 22 minutes (DR21 asks for 15 on one idle core; a single idle run
-of the same 195 ns takes about 13).
+The design as committed, extracted core, CI run (`signoff run signoff/piaro.toml -j 8` made by
+`.ci/run` on a clean clone, rc 0 in 24 min 16 s; the README's table): OP1dB 17.57 / 14.52 / 16.35 /
+19.04 / 17.95 dBm and PAE 25.77 / 18.25 / 26.54 / 29.37 / 23.03 % at tt / ss_hot / ss_cold / ff_cold
+/ ff_hot; hv stress 4.051 V at ff_cold (3.514 V at ff_hot); lv stress at most 1.274 V (ff_hot); gain
+at least 18.59 dB (ss_hot); Mu at least 1.019, mu_band at least 1.138; S11 at most -10.63 dB
+(ff_cold). The driver's DC at compression 11.6-15.8 mA (DR18's 8 mA missed) and its compression
+0.21 dB at ss_hot, 0.08 dB at ff_hot and under 0 dB at tt, ss_cold and ff_cold (DR16's 0.1 dB
+missed at ss_hot); settle_db_max at most 0.025 dB. pa_sweep's time a corner in that run (170 ns,
+eight jobs on eight cores, from its folders' file times): ss_hot 15, ss_cold 17, ff_hot 18, tt 19,
+ff_cold 22 minutes; alone with one other run on the machine, ss_hot took 14.4 and ff_hot 16.5
+minutes (DR21 asks for 15 on one core).
 
 Rows still missed, with their attempts (the first cut's were attempt 1):
-- **pae at ss_hot, 17.3 %.** Attempt 2: the re-sized stage with the networks retuned on the
-  extracted core (13.4 dB of gain at first, note 23). Attempt 3: load line and damping stepped
-  (table above): 18.6 % at best, with no damping, which rings at ff_hot (note 25). What binds: the
-  output network's 1.8-1.9 dB (Q = 10 coils; Lm in series with about 10 ohm alone is 0.6 dB) and
-  the driver's 13 mA at compression (about 1.5 points).
-- **stress_hv at ff_cold, 4.035 V.** Attempt 2 (the re-size) raised it from the first cut's 3.556
+- **stress_hv at ff_cold, 4.051 V.** Attempt 2 (the re-size) raised it from the first cut's 3.556
   V: the bigger stage compresses at 19 dBm with a 2.0 V drain swing on 2.1 V. Attempt 3, a lower
   load line at ff_cold (pa_sweep's deck, no damping): Cp 0.8 pF 4.058 V, Cp 1.3 pF 3.739 V (OP1dB
   20.3 dBm, the stage compressing on current); still over, and at ss_hot a lower load line costs
   PAE (Cp 1.15 pF: 17.0 % against 18.5 % at 0.8 pF, table above). What binds: the
-  load line that gives ss_hot its 13 dBm lets ff_cold swing to 2 vdd; a corner-dependent load or
-  cascode gate is the next lever.
-- **ss_cold, no result** (note 25): attempts Rdmp 80, 32, 50 and 60 ohm.
+  load line that gives ss_hot its 13 dBm lets ff_cold swing to 2 vdd; the drain's load at f0 is
+  also 14.3 ohm at ff_cold against 11.7 at ss_hot (pa_ac, |Zd|), since the low-pass L-match's
+  shunt Cp is a MIM capacitor that the bcs corner lowers. A corner-dependent load or cascode gate,
+  or a match whose transformation rests on a coil, is the next lever.
+
+Met since: **pae at ss_hot** (17.3 % in the previous sign-off run; attempt 2 the networks retuned on
+the extracted core, attempt 3 load line and damping stepped, table above), 18.25 % once the
+damping rose to 300 ohm, which the solver's slow-down (note 25) had kept at 80; and **every row at
+ss_cold**, which had no result while pa_sweep ran to its time-out there (note 25).
 
 ## Wire loads (DR17)
 
