@@ -3,6 +3,8 @@
 #   make sim CORNER=tt     compression steps as a table, then the figures (pa_sweep at one corner)
 #   make sweep CORNER=tt   the power sweep as CSV (build/) and a PNG (doc/plots/)
 #   make stab CORNER=tt    S-parameters and Mu (pa_sp), CSV (build/) and a PNG (doc/plots/)
+#   make model CORNER=tt   the envelope model fitted and judged at one corner; its PNGs (doc/plots/)
+#   make trim CORNER=tt    Iq at each of the eight trim codes (pa_idle)
 #   make build             everything built from source into build/: the leaf-cell netlists
 #                          (build/netlists/) and the drawn power stage (build/layout/)
 #   make netlists          refreshes the committed leaf-cell netlists (spice/cells/) from xschem, and
@@ -27,7 +29,7 @@ include mk/netlists.mk
 include mk/layout.mk
 include mk/crossing.mk
 
-.PHONY: venv sim sweep stab check test signoff build netlists study
+.PHONY: venv sim sweep corners stab model acpr-backoff trim check test signoff build netlists study
 
 venv: $(VENV)/.stamp
 $(VENV)/.stamp: requirements.txt
@@ -45,23 +47,59 @@ netlists: venv
 # Everything that the sign-off reads and CI builds from source.
 build: build-netlists layout
 
+# The records (sim, sweep, stab, model) draw their tables and plots when a row misses too (signoff
+# sim then exits 1), and end with signoff sim's status.
 sim: venv
-	signoff sim signoff/piaro.toml pa_sweep --corner $(CORNER) --out $(SIM).sweep.$(CORNER)
-	$(PY) -m piaro.sweep --dir $(SIM).sweep.$(CORNER)/spec/pa_sweep/$(CORNER) --table
+	status=0; signoff sim signoff/piaro.toml pa_sweep --corner $(CORNER) \
+	  --out $(SIM).sweep.$(CORNER) || status=$$?; \
+	$(PY) -m piaro.sweep --dir $(SIM).sweep.$(CORNER)/spec/pa_sweep/$(CORNER) --table \
+	  && exit $$status
 
 sweep: venv
 	mkdir -p doc/plots
-	signoff sim signoff/piaro.toml pa_sweep --corner $(CORNER) --out $(SIM).sweep.$(CORNER)
+	status=0; signoff sim signoff/piaro.toml pa_sweep --corner $(CORNER) \
+	  --out $(SIM).sweep.$(CORNER) || status=$$?; \
 	$(PY) -m piaro.sweep --dir $(SIM).sweep.$(CORNER)/spec/pa_sweep/$(CORNER) \
 	  --csv build/sweep_$(CORNER).csv --png doc/plots/sweep_$(CORNER).png \
-	  --label extracted --run "signoff sim pa_sweep --corner $(CORNER)"
+	  --label extracted --run "signoff sim pa_sweep --corner $(CORNER)" && exit $$status
+
+# Gain and PAE against output power at the five corners, from make sweep's CSVs (run it at each
+# corner first): doc/plots/gain_pae_corners.png. A record, not CI.
+CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+corners: venv
+	$(PY) -m piaro.plots corners doc/plots/gain_pae_corners.png \
+	  $(foreach c,$(CORNERS),$(c)=build/sweep_$(c).csv) \
+	  --label extracted --run "signoff sim pa_sweep --corner C, make sweep"
 
 stab: venv
 	mkdir -p doc/plots
-	signoff sim signoff/piaro.toml pa_sp --corner $(CORNER) --out $(SIM).stab.$(CORNER)
+	status=0; signoff sim signoff/piaro.toml pa_sp --corner $(CORNER) \
+	  --out $(SIM).stab.$(CORNER) || status=$$?; \
 	$(PY) -m piaro.stability --dir $(SIM).stab.$(CORNER)/spec/pa_sp/$(CORNER) \
 	  --csv build/stab_$(CORNER).csv --png doc/plots/stab_$(CORNER).png \
-	  --label extracted --run "signoff sim pa_sp --corner $(CORNER)"
+	  --label extracted --run "signoff sim pa_sp --corner $(CORNER)" && exit $$status
+
+# The envelope model at one corner (bench model through signoff sim), then its AM-AM and AM-PM
+# against the transistors' and its QPSK output spectrum as PNGs in doc/plots/.
+model: venv
+	mkdir -p doc/plots
+	status=0; signoff sim signoff/piaro.toml model --corner $(CORNER) \
+	  --out $(SIM).model.$(CORNER) || status=$$?; \
+	$(PY) -m piaro.model_bench --dir $(SIM).model.$(CORNER)/spec/model/$(CORNER) \
+	  --plot doc/plots/model_$(CORNER) --run "signoff sim model --corner $(CORNER)" \
+	  && exit $$status
+
+# Iq at each trim code (pa_idle with code = 0..7, t2 t1 t0 its bits; 4 is mid-code, untrimmed) at
+# CORNER: the datasheet's bias and trim table. Not CI.
+trim: venv
+	signoff sim signoff/piaro.toml pa_idle --corner $(CORNER) --samples 0 \
+	  --at code=0,1,2,3,4,5,6,7 -j $(JOBS) --out $(SIM).trim.$(CORNER)
+
+# ACPR against back-off (0-10 dB) on the model that make model fitted at CORNER (run it first):
+# a record, not CI: its table printed and kept in the run folder, its PNG in doc/plots/.
+acpr-backoff: venv
+	$(PY) -m piaro.model_bench --dir $(SIM).model.$(CORNER)/spec/model/$(CORNER) \
+	  --backoff doc/plots/model_$(CORNER) --run "signoff sim model --corner $(CORNER)"
 
 test: venv
 	$(PY) -m pytest -q -rx tests

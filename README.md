@@ -8,13 +8,14 @@ foot of two diode-connected hv nmos (pa_cgdiv), and the power stage's drain has 
 and a parallel 3f0 open.
 
 The whole amplifier is transistors, every row of the specification measured by a bench at every
-corner. The power stage is re-sized from a sizing study and drawn (Magic Tcl), and the sign-off
-simulates its extraction with its straps' resistance; the results below are still the first cut's.
-The Verilog-A model and the datasheet follow.
+corner. The power stage is drawn (Magic Tcl), and the sign-off simulates its extraction with its
+straps' resistance. A Verilog-A envelope model (`model/piaro_env.va`, OpenVAF) is fitted to the
+transistors at each corner and judged against them. The datasheet, `doc/datasheet.md`, is the
+user's first page: pins, conditions, every row at every corner, the curves, the trim table.
 
 ```
             vdd ─┬──────────────┬──────────────────────────┬───────────────┐   (80 pF + 60 pF/1 ohm to vss)
-                 │              Ld (interstage)             Lsh (drain shunt, tuning + DC feed)
+                 │       vddd ─ Ld (interstage)             Lsh (drain shunt, tuning + DC feed)
  rfin ─[match_in]─┤M1 lv CS├─[M2 hv CG]─┬─[interstage]─┤M3 lv CS├─[M4 hv CG]─┬─[3f0 tank L3||C3]─[L-match]─ rfout
                  │  pa_driver           │                │  pa_power (+ replica) │   [2f0 trap L2+C2 to vss]
         vg_drv ──┘        vcg_drv       │       vg_ps ───┘        vcg_ps       │
@@ -88,7 +89,10 @@ xschem into spice/cells/, and the stress-scan node list of the benches), `make l
 power stage into build/layout/), `make lvs pex` (its drc, lvs and extraction:
 `signoff run signoff/pa_power.toml`), `make straps`, `make layout-plot`, `make build` (the
 netlists and the drawn power stage into build/, as CI builds them) and `make study` (the power
-stage's sizing study, not CI). `make model` does not exist yet (see `signoff/pending`).
+stage's sizing study, not CI), `make model CORNER=tt` (the envelope model fitted and judged at
+one corner, its AM-AM/AM-PM and QPSK plots in doc/plots/), `make acpr-backoff CORNER=tt` (ACPR
+against back-off on that model), `make trim CORNER=tt` (Iq at each trim code) and `make corners`
+(gain and PAE at the five corners from make sweep's CSVs).
 
 `signoff sim` or `signoff run` called directly needs the project's venv first on PATH, because the
 benches' posts run `python3 -m piaro...`: after `make venv`,
@@ -106,9 +110,10 @@ CI prints: it is not a sign-off.
 ## Layout of the repository
 
 `xschem/` leaf schematics; `spice/` top level (`piaro.spice`), networks, generated cell netlists;
-`benches/` ngspice decks (pa_sweep, pa_sp, pa_idle, bias_loop, pa_ac, cgdiv_check for the
-divider, pa_power_ratio for the drawn cell); `piaro/` Python measurement (tones, sweep, stability,
-stress scan, idle); `layout/` the drawn power stage (Magic Tcl) and its plot; `study/` the sizing
+`benches/` ngspice decks (pa_sweep, pa_sp, pa_idle, bias_loop, pa_ac, model_steps for the model
+bench, cgdiv_check for the divider, pa_power_ratio for the drawn cell); `model/` the Verilog-A
+envelope model; `piaro/` Python measurement (tones, sweep, stability, stress scan, idle, the
+envelope fit, QPSK and ACPR, the model bench); `layout/` the drawn power stage (Magic Tcl) and its plot; `study/` the sizing
 and divider studies (not CI); `signoff/` configurations, locked limits and pending list; `tests/`
-(cases/, faults/); `doc/` design notes, review table (`doc/design_review.rst`), plots; `tools/`
+(cases/, faults/); `doc/` datasheet, design notes, review table (`doc/design_review.rst`), plots; `tools/`
 netlister and the results table.

@@ -408,3 +408,69 @@ With them, at tt (schematic; run `signoff sim signoff/piaro.toml pa_idle bias_lo
 driver's loads (175 fF on d, 225 fF on mid, 106 fF on g) are its RF share and will show in pa_ac and
 pa_sweep, not in these rows. pa_cgdiv's line loads were estimated at 30 aF/um2 + 80 aF/um, about 2.5
 times the kit's Metal3 over substrate: on the safe side, left as they are.
+
+## Envelope model (model/piaro_env.va, bench model)
+
+The model bench (`python3 -m piaro.model_bench`, a command bench of `signoff/piaro.toml`) runs
+`benches/model_steps.sp` through the corner's header and leaf cells (pa_power extracted), fits
+g0, asat, p (Rapp AM-AM) and phi2, phi4 (AM-PM) to its steps, sweeps the compiled model in
+ngspice for its own OP1dB and drives it with QPSK for the ACPR. Figures of the design as
+committed, `signoff sim signoff/piaro.toml model -j 5` (the 35.6 ns plan; model and extracted):
+
+| corner | OP1dB model / transistors, dBm | error, dB | g0 | asat, V | p | phi2, phi4, deg; q | AM-AM rms, dB | AM-PM rms, deg | ACPR, dBc |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 17.38 / 17.32 | 0.062 | 13.47 | 2.448 | 4.62 | 26.75, 7.86; 0.561 | 0.251 | 0.449 | -33.73 |
+| ss_hot | 14.19 / 14.13 | 0.060 | 8.58 | 1.779 | 3.34 | 21.32, 18.40; 0.684 | 0.118 | 0.339 | -30.32 |
+| ss_cold | 15.99 / 15.98 | 0.007 | 15.64 | 2.232 | 3.02 | 23.12, 4.72; 0.610 | 0.100 | 0.302 | -34.24 |
+| ff_cold | 18.86 / 18.85 | 0.011 | 17.69 | 2.891 | 4.83 | 34.52, -5.61; 0.562 | 0.300 | 0.471 | -36.78 |
+| ff_hot | 17.74 / 17.71 | 0.031 | 10.11 | 2.470 | 7.47 | 34.19, 12.13; 0.681 | 0.409 | 0.492 | -30.26 |
+
+(tt from `make model CORNER=tt`, the others from `signoff sim signoff/piaro.toml model --corner
+ss_hot,ss_cold,ff_cold,ff_hot -j 4`; the CI run gives the figures that stand, README and datasheet.)
+
+28. **The bench's steps are faster than the bias, and read OP1dB 0.2-0.4 dB under pa_sweep's.** A
+    step of 15 cycles (3.1 ns) against the bias's time constants of up to 20 ns: the transistors'
+    OP1dB in the model bench is 17.32 / 14.13 / 15.98 / 18.85 / 17.71 dBm against pa_sweep's
+    17.57 / 14.52 / 16.35 / 19.04 / 17.95 (CI run) at tt / ss_hot / ss_cold / ff_cold / ff_hot.
+    Kept: benches share no results, so the bench must measure the transistors itself, and a
+    pa_sweep-like settled pass (30 ns, then 11 ns a step) would cost some 140 ns a corner. The
+    row compares the model with the bench's own transistors; the datasheet states the offset.
+    AM-PM agrees with the settled windows: pa_sweep's fine windows at tt (their phase against the
+    source's sine) put the output +14.6 deg from small signal at -6 dBm and +15.3 deg at -3 dBm of
+    input; the model bench's steps +15.8 and +16.4 deg.
+29. **Class AB expands before it compresses; Rapp does not.** The gain rises 0.3 dB (ss_hot) to
+    1.5 dB (ff_hot) above small signal before it falls; the Rapp curve is monotonic, and that is
+    most of the AM-AM residual (0.10-0.41 dB rms, the largest at ff_hot, with the most expansion).
+    The model's OP1dB still lands within 0.07 dB of the transistors', since the fit places the
+    knee on the compressed steps.
+30. **A plain `osdi` line in a deck's .control block does not load the model.** ngspice parses the
+    netlist first ("Unknown model type piaro_env - ignored"). Fix: the bench writes `osdi` lines
+    into the run folder's .spiceinit (with the kit's four models); the test uses `pre_osdi`.
+31. **ngspice-45 has no `PWL file=`** (it stops with "parameter value out of range or the wrong
+    type"), and the XSPICE filesource sets no breakpoints (samples up to 1.3 V off on +-2 V test
+    data). Fix: an inline PWL source, one point a line, included by the QPSK deck.
+32. **The ACPR moved 0.005 dB with ngspice's default reltol** (Newton left up to 1.6e-3 V at some
+    samples of the model's output). Fix: reltol 1e-6 in the QPSK deck (20 % longer, 2 s).
+33. **The bench refused its own transient: "non-uniform time grid" (0.009 of a step).** Cause:
+    `tran $&dt` passes the step with six digits (3.25521e-12 s for 3.2552083e-12), so the last
+    output point, at the run's end, falls off the grid that `option interp` writes. Fix: the grid
+    is checked inside each window used, its step read as the median, and each window's length is
+    checked against its 8 cycles.
+34. **The planted fault.** First drafted: the Rapp exponent 1/p for 1/(2p) in the .va. With the
+    fitted p (3.0 to 7.5) its closed form moves the model's OP1dB by 1.25 dB at ss_cold to 0.7 dB at
+    ff_hot (computed, not run), so the 1 dB row would see it at the slow corners only. Planted
+    instead, before either was run by the faults check: the drive u = (g0 r / asat)^2 with one
+    factor g0 dropped, which moves the model's OP1dB by 10 log10(g0), 9 to 12.5 dB
+    (`tests/faults/model_drive_gain.patch`).
+35. **ACPR, stretch row: -27.4 to -31.7 dBc with the first AM-PM form, missed at tt, ss_hot and
+    ff_hot.** Cause: the form phi = (phi2 u + phi4 u^2)/(1 + u^2) rises as u = (g0 r/asat)^2, too
+    late: the transistors' phase has turned 8.5 deg of its 16 already at -12 dBm of input, 18 dB under
+    compression, and the fit left 1.1-2.1 deg rms with a phase that overshot near compression and
+    fell past it (the QPSK's peaks sit there). Fix: an exponent q, phi = (phi2 v + phi4 v^2)/(1 +
+    v^2) with v = u^q, fitted (0.56-0.68): AM-PM rms 0.30-0.49 deg, and the ACPR -30.26 (ff_hot) to
+    -36.78 dBc (ff_cold), met at the five corners with 0.26 dB of margin at ff_hot and 0.32 dB at
+    ss_hot, near the figure's own spread over seeds (0.14 dB rms, 0.55 dB max - min for 2080
+    symbols, piaro.acpr). The model's OP1dB did not move (AM-AM is fitted first and alone).
+    ACPR against back-off at tt (`make acpr-backoff CORNER=tt`): -19.9 dBc at 0 dB, -31.4 at 2 dB,
+    -33.7 at 3 dB, -34.6 at 6 dB, -37.0 at 10 dB: past 3 dB of back-off the floor is the phase's
+    slope at low drive, where the steps hold no point between -30 and -12 dBm.
