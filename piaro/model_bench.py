@@ -223,7 +223,7 @@ def main(argv=None):
     p1_model = envelope.p1db_from_data(vi, vo, R0)
 
     # QPSK through the compiled model at 3 dB under its OP1dB
-    aclr, pout_mean = run_acpr(run, card, params, p1_model)
+    aclr, pout_mean = run_acpr(run, card, (vi, vo), p1_model)
 
     # records for the plots
     pin = 10 * np.log10(a_in**2 / (2 * R0) / 1e-3)
@@ -250,17 +250,22 @@ def main(argv=None):
     print_figures(figures)
 
 
-def input_scale(x, params, pout_dbm):
-    """The input's rms amplitude scale s (a = s x, V peak) that puts the model's mean output
-    power at pout_dbm, by bisection on the model's own closed form (power rises with s)."""
+def input_scale(x, vi, vo, pout_dbm):
+    """The input's scale s (a = s x, V peak) that puts the compiled model's mean output power at
+    pout_dbm, by bisection (power rises with s) on the model's swept AM-AM (vi, |vo|) from
+    ngspice, so that the level follows the compiled model, not the fit's closed form."""
+    mag = np.abs(vo)
+    peak = float(np.max(np.abs(x)))
+
     def pout(s):
-        b = envelope.model_out(s * x, params)
-        return 10 * math.log10(np.mean(np.abs(b)**2) / (2 * R0) / 1e-3)
-    lo, hi = 1e-6, 1.0
-    while pout(hi) < pout_dbm:
-        hi *= 2.0
-        if hi > 1e3:
-            raise PiaroError(f"the model does not reach {pout_dbm:.2f} dBm of mean output")
+        if s * peak > vi[-1] * (1 + 1e-9):
+            raise PiaroError(f"the QPSK's peak ({s * peak:.4g} V) lies beyond the model's sweep "
+                             f"({vi[-1]:.4g} V) at {pout_dbm:.2f} dBm of mean output")
+        b = np.interp(s * np.abs(x), vi, mag)
+        return 10 * math.log10(np.mean(b**2) / (2 * R0) / 1e-3)
+    lo, hi = 1e-6 / peak, vi[-1] / peak
+    if pout(hi) < pout_dbm:
+        raise PiaroError(f"the model's sweep does not reach {pout_dbm:.2f} dBm of mean output")
     for _ in range(60):
         mid = math.sqrt(lo * hi)
         if pout(mid) < pout_dbm:
@@ -270,11 +275,12 @@ def input_scale(x, params, pout_dbm):
     return math.sqrt(lo * hi)
 
 
-def run_acpr(run, card, params, p1_model, backoff_db=BACKOFF_DB):
+def run_acpr(run, card, sweep, p1_model, backoff_db=BACKOFF_DB):
     """QPSK (acpr.qpsk_rrc, fixed seed) through the compiled model at a mean output power
-    backoff_db under the model's OP1dB; ACPR of the output ngspice gives, and that power."""
+    backoff_db under the model's OP1dB (sweep: the model's swept (vi, vo)); ACPR of the output
+    ngspice gives, and that power."""
     t, x = acpr.qpsk_rrc(ACPR_SYMBOLS, ACPR_SEED)
-    s = input_scale(x, params, p1_model - backoff_db)
+    s = input_scale(x, sweep[0], sweep[1], p1_model - backoff_db)
     acpr.write_pwl(os.path.join(run, "qpsk_i.inc"), t, s * x.real, name="vi", nodes=("ii", "0"))
     acpr.write_pwl(os.path.join(run, "qpsk_q.inc"), t, s * x.imag, name="vq", nodes=("qi", "0"))
     dt = float(t[1] - t[0])
@@ -336,9 +342,12 @@ def backoff(run, prefix, run_name, steps_db):
     os.makedirs(work, exist_ok=True)
     osdi = envelope.compile_va(os.path.join(os.getcwd(), "model", "piaro_env.va"), work)
     write_spiceinit(work, [osdi])
+    a_max = float(np.loadtxt(os.path.join(run, "model_fit.csv"), delimiter=",", skiprows=1,
+                             ndmin=2)[-1, 0])
+    sweep = model_sweep(work, card, SWEEP_SPAN * a_max)
     rows = []
     for bo in steps_db:
-        aclr, pout = run_acpr(work, card, params, fig["op1db_model_dbm"], bo)
+        aclr, pout = run_acpr(work, card, sweep, fig["op1db_model_dbm"], bo)
         rows.append((bo, pout, aclr))
     rows = np.array(rows)
     np.savetxt(os.path.join(work, "backoff.csv"), rows, delimiter=",", fmt="%.6g",

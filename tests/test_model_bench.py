@@ -90,3 +90,17 @@ def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(PiaroError, match="SIGNOFF_HEADER"):
         mb.env("SIGNOFF_HEADER")
+
+
+def test_input_scale_follows_the_swept_curve():
+    """On a linear swept curve of gain 10 the scale puts the mean output power where asked; past
+    the sweep it fails with a message, not a wrong figure."""
+    vi = np.linspace(0.0, 2.0, 401)
+    vo = 10.0 * vi + 0j
+    x = np.exp(1j * np.linspace(0, 20, 1000)) * (1 + 0.3 * np.sin(np.linspace(0, 7, 1000)))
+    x = x / np.sqrt(np.mean(np.abs(x) ** 2))
+    s = mb.input_scale(x, vi, vo, 20.0)
+    pout = 10 * np.log10(np.mean(np.abs(10 * s * x) ** 2) / (2 * 50) / 1e-3)
+    assert pout == pytest.approx(20.0, abs=1e-6)
+    with pytest.raises(PiaroError, match="does not reach"):
+        mb.input_scale(x, vi, vo, 40.0)

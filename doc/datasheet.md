@@ -117,7 +117,11 @@ ss_hot, near its own spread over QPSK seeds (0.14 dB rms).
 
   ![QPSK spectrum at tt](plots/model_tt_acpr.png)
 
-- The drawn power stage and its replica (layout, make layout-plot): `plots/pa_power_layout.png`.
+- The drawn power stage and its replica (layout, make layout-plot): `plots/pa_power_layout.png`,
+  a row of 26 columns (22 power units, 2 replica units at mirrored places, a dummy at each end),
+  10885 um2 (signoff run signoff/pa_power.toml).
+
+  ![the drawn power stage](plots/pa_power_layout.png)
 
 ## Bias and trim
 

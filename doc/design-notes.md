@@ -474,3 +474,29 @@ ss_hot,ss_cold,ff_cold,ff_hot -j 4`; the CI run gives the figures that stand, RE
     ACPR against back-off at tt (`make acpr-backoff CORNER=tt`): -19.9 dBc at 0 dB, -31.4 at 2 dB,
     -33.7 at 3 dB, -34.6 at 6 dB, -37.0 at 10 dB: past 3 dB of back-off the floor is the phase's
     slope at low drive, where the steps hold no point between -30 and -12 dBm.
+
+## Records (make targets, not CI)
+
+Made on the design as committed (envelope model with q), eight to ten runs on the machine at once:
+
+- `make sweep CORNER=C` at the five corners (pa_sweep, extracted; CSVs in build/, the datasheet's
+  `doc/plots/gain_pae_corners.png` by `make corners`): OP1dB 17.57 / 14.52 / 16.35 / 19.04 / 17.95
+  dBm, PAE 25.77 / 18.25 / 26.54 / 29.37 / 23.03 %, hv stress 3.379 / 2.684 / 3.038 / 4.051 / 3.514 V
+  at tt / ss_hot / ss_cold / ff_cold / ff_hot, equal to the CI run's. ff_cold's record failed
+  first: signoff sim exits 1 on its missed hv row, and the target stopped before its CSV and PNG.
+  Fix: the record targets draw when a row misses and end with signoff sim's status. Minutes a
+  corner: tt 18, ss_hot 15, ss_cold 14, ff_cold 20, ff_hot 14.
+- `make trim CORNER=tt` (pa_idle at the eight codes; the row iq_ps reads missed at codes 000, 001
+  and 111, where the trim is meant to leave the window): power-stage Iq 23.67 / 25.27 / 26.87 /
+  28.46 / 30.06 / 31.65 / 33.25 / 34.84 mA from code 000 to 111, the datasheet's trim table.
+- `make model CORNER=tt` and `make acpr-backoff CORNER=tt`: the table of "Envelope model" above
+  (tt) and the back-off curve of note 35.
+
+36. **The planted model fault crashed the model bench instead of failing its row** (first CI run of
+    the model: "the model does not reach 25.67 dBm of mean output"; signoff: a crash is no catch,
+    faults check FAIL). Cause: the QPSK's input level was found on the fit's closed form, which
+    cannot reach 3 dB under the OP1dB of a compiled model that differs from it. Fix: the level is
+    found on the compiled model's own swept AM-AM (ngspice), so the bench measures whatever
+    model it compiled: with the fault at ss_hot the model's OP1dB reads 23.53 dBm against the
+    transistors' 14.13 (error 9.39 dB) and the ACPR still -30.32 dBc; without it the figures are
+    unchanged (14.19 dBm, -30.32 dBc; the bench's post on the steps of the ss_hot run above).
