@@ -38,6 +38,13 @@ re-sized sign-off run
         signoff/pending), and ``signoff run signoff/pa_power.toml -j 3`` beside it, SIGNOFF PASS.
         Figures from the run's ``spec/values.csv``, post logs and pa_ac logs.
 
+    run F (the envelope model added, CI run)
+        ``.ci/run`` on a clean clone of the commit that added the model bench and mended its
+        level search (rc 0 in 25 min 34 s): the same circuit, so its transistor rows equal run
+        E's; the model bench at the five corners and its planted fault model_drive_gain (caught,
+        op1db_err_db 9.39-12.49 dB). Verdict SIGNOFF OPEN (stress_hv at ff_cold; fault
+        ps_gate_undamped not caught); pa_power SIGNOFF PASS beside it.
+
     run A (an attempt with Rdmp 32 ohm; not the design)
         ``signoff sim signoff/piaro.toml pa_sweep pa_sp pa_ac --samples 0 -j 7 --out build/r32``,
         five corners; figures in ``build/r32/spec/{pa_sweep,pa_sp}/CORNER/post.log`` and
@@ -337,6 +344,11 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
          about 22 minutes.
        - re-sized, run E (170 ns: 7 coarse steps, 9 fine steps of 11.25 ns): settle_db_max 0.018
          (tt) to 0.022 dB (ss_cold).
+       - model bench, run F: its own steps, not pa_sweep's (benches share no results): 21 cycles at
+         -30 dBm, then 10 steps of 1.5 dB and 15 cycles (35.6 ns); each step's last 8 cycles are
+         measured. Its transistors' OP1dB reads 0.2-0.4 dB under pa_sweep's (the steps are faster
+         than the bias); its AM-PM agrees with pa_sweep's settled windows within 1.2 deg at tt
+         (design notes, note 28).
        - Verdict: the fine steps settle to 0.022 dB (within DR12's 0.05 dB); tau at most 19.7 ns met
          (cgdiv_check); run time see DR21.
 
@@ -515,10 +527,13 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
          machine: ss_hot 14.4, ff_hot 16.5 minutes. The slow-down that had pa_sweep at ss_cold (and
          ff_hot in run A) miss its 25 minutes was the solver's re-ordering at every step, mended by
          pivtol (design notes, note 25).
-       - Verdict (the bench's 25 minutes): met at the five corners (run E). DR21's 15 minutes on one
-         core: met at ss_hot (14.4 minutes beside one other run); not met at the other corners under
-         CI's load (17-22 minutes), and not timed alone on an idle machine. .ci/run 24 min 16 s,
-         under the issue's 30.
+       - model bench, run F: about 3 minutes a corner (file times of its run folders, eight jobs on
+         eight cores), within the issue's 5 minutes.
+       - Verdict (the bench's 25 minutes): met at the five corners (runs E and F). DR21's 15 minutes
+         on one core: met at ss_hot (14.4 minutes beside one other run); under CI's eight jobs 15-22
+         minutes a corner in run E and 12.0 (ss_hot) to 16.5 minutes (ff_cold) in run F (file
+         times); not timed alone on an idle machine. .ci/run 24 min 16 s (run E) and 25 min 34 s
+         with the model bench and its fault (run F), under the issue's 30.
 
    * - R2-1 the output network's RF ground is the vdd pin
      - No on-chip bypass and an ideal supply in the benches: about 0.36 V of f0 on vdd at

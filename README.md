@@ -40,10 +40,13 @@ en is a CMOS level (low turns everything off); t2 t1 t0 trim the bias, mid-code 
 
 Run: `signoff run signoff/piaro.toml -j 8`, made by `.ci/run` on a clean clone of the commit that
 mended the solver's pivot tolerance and set Rdmp 300 ohm and Rin 140 ohm (2026-12-23; .ci/run rc
-0 in 24 min 16 s; verdict SIGNOFF OPEN). pa_power is simulated from its drawn layout (Magic
-extraction, C only) with its straps' resistance at its ports; pa_driver, pa_bias and pa_cgdiv
-from their schematics with estimated wire loads. Printed by `python3 tools/results_table.py` from
-the run's values.csv. The supply reaches the chip through a 0.5 nH bond wire in every bench.
+0 in 24 min 16 s; verdict SIGNOFF OPEN); the model's rows from the CI run of the commit that added
+the model (rc 0 in 25 min 34 s; verdict SIGNOFF OPEN), whose transistor rows equal these.
+pa_power is simulated from its drawn layout (Magic extraction, C only) with its straps'
+resistance at its ports; pa_driver, pa_bias and pa_cgdiv from their schematics with estimated wire
+loads. Printed by `python3 tools/results_table.py` from the run's values.csv, the model's two rows
+written from the second run's. The supply reaches the chip through a 0.5 nH bond wire in every
+bench.
 
 | row | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -61,6 +64,8 @@ the run's values.csv. The supply reaches the chip through a 0.5 nH bond wire in 
 | bias loop PM, deg (>= 45, own row) | 77.58 | 78.05 | 77.93 | 77.11 | 77.5 |
 | f0 on the chip's vdd at OP1dB, V (<= 0.1, own row) | 0.06577 | 0.04106 | 0.065 | 0.08793 | 0.06069 |
 | drain impedance at 2f0, ohm (<= 3, own row) | 0.503 | 1.008 | 1.052 | 1.057 | 1.003 |
+| model's OP1dB against the transistors', dB (<= 1; model) | 0.062 | 0.060 | 0.007 | 0.011 | 0.031 |
+| ACPR at 3 dB back-off, dBc (<= -30, stretch; model) | -33.73 | -30.32 | -34.24 | -36.78 | -30.26 |
 
 Corners: tt (1.9 V, 27 C); ss_hot (1.7 V, 105 C, passives wcs); ss_cold (1.7 V, -40 C, bcs);
 ff_cold (2.1 V, -40 C, bcs); ff_hot (2.1 V, 105 C, wcs). Bold: missed (the hv stress at ff_cold,
@@ -69,10 +74,10 @@ reason in `signoff/pending`, with the parts of the specification not built yet. 
 stage alone, `signoff run signoff/pa_power.toml` in the same CI run: SIGNOFF PASS (drc, lvs, pex,
 the replica's ratio 11.00 at the five corners). The answer to each finding of the design review is
 in the review table, `doc/design_review.rst`; failures, the sizing study, the crossing runs and the
-attempts at the missed rows are in `doc/design-notes.md`. Plots (extracted, tt, from the earlier
-CI run of the re-sized chain with Rdmp 80 ohm and Rin 160 ohm): `doc/plots/sweep_tt.png` and
-`doc/plots/stab_tt.png` (the posts' --png, as `make sweep` and `make stab` do); the drawn power
-stage (its row of 26 columns): `doc/plots/pa_power_layout.png` (`make layout-plot`).
+attempts at the missed rows are in `doc/design-notes.md`. The datasheet, `doc/datasheet.md`,
+holds every row with the curves (gain and PAE at the corners, S-parameters and Mu, AM-AM and AM-PM
+of the model against the transistors, the QPSK spectrum and ACPR against back-off, the layout),
+the trim table and the en-low state, each plot naming the make target that drew it.
 
 ## Set-up
 

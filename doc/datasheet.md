@@ -7,7 +7,7 @@ estimated wire loads) or **model** (the Verilog-A envelope model fitted at that 
 here is measured silicon.
 
 Runs named below:
-- **CI run**: `.ci/run` on a clean clone of the commit that added the envelope model (2026-12-23),
+- **CI run**: `.ci/run` on a clean clone of the commit that added the envelope model and its bench (2026-12-23),
   which calls `make check`: `signoff run signoff/piaro.toml -j 8` (five corners, 30 mismatch
   samples, the planted faults) and `signoff run signoff/pa_power.toml -j 3`. Its figures are
   `build/signoff/piaro/spec/values.csv` of that clone.

@@ -499,4 +499,8 @@ Made on the design as committed (envelope model with q), eight to ten runs on th
     found on the compiled model's own swept AM-AM (ngspice), so the bench measures whatever
     model it compiled: with the fault at ss_hot the model's OP1dB reads 23.53 dBm against the
     transistors' 14.13 (error 9.39 dB) and the ACPR still -30.32 dBc; without it the figures are
-    unchanged (14.19 dBm, -30.32 dBc; the bench's post on the steps of the ss_hot run above).
+    unchanged (14.19 dBm, -30.32 dBc; the bench's post on the steps of the ss_hot run above). The
+    CI run after the fix (.ci/run on a clean clone, rc 0 in 25 min 34 s): the fault caught, its
+    op1db_err_db 11.36 / 9.39 / 11.95 / 12.49 / 10.08 dB at tt / ss_hot / ss_cold / ff_cold /
+    ff_hot; without it 0.062 / 0.060 / 0.007 / 0.011 / 0.031 dB and ACPR -33.73 / -30.32 / -34.24 /
+    -36.78 / -30.26 dBc, the table above. The model bench took 2.3-3.0 minutes a corner there.
