@@ -92,9 +92,10 @@ def read_plan(path):
         if line.startswith("*") or not line.strip():
             continue
         m = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if not m:
-            raise PiaroError(f"{path}:{n}: unparsed line {line.strip()!r}")
-        plan[m.group(1)] = float(m.group(2))
+        try:
+            plan[m.group(1)] = float(m.group(2))
+        except (AttributeError, ValueError):
+            raise PiaroError(f"{path}:{n}: unparsed line {line.strip()!r}") from None
     for key in ("f0_hz", "pss_dbm", "p0_dbm", "dp_db", "nst", "tss_s", "tstep_s", "cycles"):
         if key not in plan:
             raise PiaroError(f"{path}: no {key}")
@@ -320,9 +321,10 @@ def read_figures(run):
     out = {}
     for n, line in enumerate(open(path), 1):
         m = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if not m:
-            raise PiaroError(f"{path}:{n}: unparsed line {line.strip()!r}")
-        out[m.group(1)] = float(m.group(2))
+        try:
+            out[m.group(1)] = float(m.group(2))
+        except (AttributeError, ValueError):
+            raise PiaroError(f"{path}:{n}: unparsed line {line.strip()!r}") from None
     need = ["op1db_model_dbm", "acpr_dbc"] + ["fit_" + k for k in envelope.PARAMS]
     missing = [k for k in need if k not in out]
     if missing:

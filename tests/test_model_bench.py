@@ -79,9 +79,10 @@ def test_plan_without_a_key_fails(tmp_path):
         mb.read_plan(str(path))
 
 
-def test_plan_with_a_garbled_line_fails(tmp_path):
+@pytest.mark.parametrize("line", ["f0_hz 4.8e9", "f0_hz = 4.8GHz"])
+def test_plan_with_a_garbled_line_fails(tmp_path, line):
     path = tmp_path / "steps_plan.txt"
-    path.write_text("f0_hz 4.8e9\n")
+    path.write_text(line + "\n")
     with pytest.raises(PiaroError, match="unparsed line"):
         mb.read_plan(str(path))
 
