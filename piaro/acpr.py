@@ -30,6 +30,7 @@ import numpy as np
 from scipy import signal
 
 from . import PiaroError
+from . import tones
 from .tones import GRID_TOL
 
 #: Symbol rate, roll-off and samples per symbol of the specification's signal.
@@ -212,24 +213,14 @@ def read_iq(path):
 
 
 def check_grid(t, what="signal"):
-    """Uniform time grid: every step within GRID_TOL of the mean step (as tones.check_grid).
-    Returns dt in s."""
+    """Uniform time grid (tones.check_time_grid), after the checks that an array from a caller
+    needs: one dimension, finite times. Returns dt in s."""
     t = np.asarray(t, dtype=float)
     if t.ndim != 1 or len(t) < 2:
         raise PiaroError(f"{what}: fewer than two samples")
     if not np.all(np.isfinite(t)):
         raise PiaroError(f"{what}: NaN or infinite time")
-    steps = np.diff(t)
-    dt = float(np.mean(steps))
-    if not dt > 0:
-        raise PiaroError(f"{what}: time does not increase")
-    dev = np.abs(steps - dt)
-    if float(np.max(dev)) >= GRID_TOL * dt:
-        n = int(np.argmax(dev))
-        raise PiaroError(
-            f"{what}: non-uniform time grid: step {n} is {steps[n]:.6g} s, mean step "
-            f"{dt:.6g} s (deviation {dev[n] / dt:.3g} of a step, limit {GRID_TOL:g})")
-    return dt
+    return tones.check_time_grid(t, what)
 
 
 # --------------------------------------------------------------------------

@@ -137,11 +137,7 @@ def step_responses(t, vout, vsrc, plan):
         i1 = i2 - n
         if i1 < 0 or i2 > len(t):
             raise PiaroError(f"steps.dat: the window ending at {tend:.4g} s is outside the run")
-        step = np.diff(t[i1:i2])
-        dev = float(np.max(np.abs(step - dt))) / dt
-        if dev > tones.GRID_TOL:
-            raise PiaroError(f"steps.dat: non-uniform time grid in the window ending at "
-                             f"{tend:.4g} s (deviation {dev:.3g} of a step)")
+        tones.check_time_grid(t[i1:i2], f"steps.dat, the window ending at {tend:.4g} s")
         if abs(n * dt * f0 - cyc) > tones.LENGTH_TOL * cyc:
             raise PiaroError(f"steps.dat: a window of {n} samples is not {cyc} cycles")
         src = tones.harmonics(vsrc[i1:i2], cyc, 1)[1]
@@ -227,15 +223,14 @@ def main(argv=None):
     aclr, pout_mean = run_acpr(run, card, (vi, vo), p1_model)
 
     # records for the plots
-    pin = 10 * np.log10(a_in**2 / (2 * R0) / 1e-3)
+    pin = envelope.power_dbm(a_in, R0)
     # phases against the lowest step's (the transistors' insertion phase is not the model's)
     bm = envelope.model_out(a_in.astype(complex), params)
     ph_tr = np.unwrap(np.angle(b_out))
     ph_m = np.unwrap(np.angle(bm))
-    rows = np.column_stack([a_in, pin, 10 * np.log10(np.abs(b_out)**2 / (2 * R0) / 1e-3),
+    rows = np.column_stack([a_in, pin, envelope.power_dbm(b_out, R0),
                             np.degrees(ph_tr - ph_tr[0]),
-                            10 * np.log10(np.abs(bm)**2 / (2 * R0) / 1e-3),
-                            np.degrees(ph_m - ph_m[0])])
+                            envelope.power_dbm(bm, R0), np.degrees(ph_m - ph_m[0])])
     np.savetxt(os.path.join(run, "model_fit.csv"), rows, delimiter=",", fmt="%.6g",
                header="a_in_v,pin_dbm,pout_tr_dbm,phase_tr_deg,pout_model_dbm,phase_model_deg",
                comments="")
@@ -263,7 +258,7 @@ def input_scale(x, vi, vo, pout_dbm):
             raise PiaroError(f"the QPSK's peak ({s * peak:.4g} V) lies beyond the model's sweep "
                              f"({vi[-1]:.4g} V) at {pout_dbm:.2f} dBm of mean output")
         b = np.interp(s * np.abs(x), vi, mag)
-        return 10 * math.log10(np.mean(b**2) / (2 * R0) / 1e-3)
+        return float(envelope.power_dbm(math.sqrt(np.mean(b**2)), R0))
     lo, hi = 1e-6 / peak, vi[-1] / peak
     if pout(hi) < pout_dbm:
         raise PiaroError(f"the model's sweep does not reach {pout_dbm:.2f} dBm of mean output")
@@ -306,7 +301,7 @@ wrdata qpsk_out.dat v(io) v(qo)
     ngspice(run, "qpsk.sp", "qpsk.log")
     to, xo = acpr.read_iq(os.path.join(run, "qpsk_out.dat"))
     aclr = acpr.acpr_dbc(to, xo, what="qpsk_out.dat")
-    pout = 10 * math.log10(np.mean(np.abs(xo)**2) / (2 * R0) / 1e-3)
+    pout = float(envelope.power_dbm(math.sqrt(np.mean(np.abs(xo)**2)), R0))
     f, psd = acpr.spectrum_db(to, xo, what="qpsk_out.dat")
     np.savetxt(os.path.join(run, "acpr_spectrum.csv"), np.column_stack([f, psd]), delimiter=",",
                fmt="%.6g", header="f_hz,psd_db", comments="")
@@ -377,8 +372,7 @@ def plot(run, prefix, run_name):
     a = np.geomspace(rows[0, 0], 1.3 * rows[-1, 0], 200)
     b = envelope.model_out(a.astype(complex), params)
     ph = np.degrees(np.unwrap(np.angle(b)))
-    curve = np.column_stack([10 * np.log10(a**2 / (2 * R0) / 1e-3),
-                             10 * np.log10(np.abs(b)**2 / (2 * R0) / 1e-3), ph - ph[0]])
+    curve = np.column_stack([envelope.power_dbm(a, R0), envelope.power_dbm(b, R0), ph - ph[0]])
     plots.model_png(rows, curve, prefix + "_amam.png", "model and extracted", run_name)
     plots.acpr_png(spec[:, 0], spec[:, 1], aclr, acpr.CHAN_HZ, acpr.OFFSET_HZ,
                    prefix + "_acpr.png", "model", run_name)

@@ -95,23 +95,28 @@ def read_window(path):
     return WindowData(path, names, data)
 
 
-def check_grid(win):
-    """Uniform grid: every step within GRID_TOL of the mean step. Returns dt."""
-    t = win.time
+def check_time_grid(t, what):
+    """Uniform grid of times t (named `what` in errors): every step within GRID_TOL of the mean
+    step. Returns dt."""
     if len(t) < 2:
-        raise PiaroError(f"{win.path}: fewer than two samples")
+        raise PiaroError(f"{what}: fewer than two samples")
     steps = np.diff(t)
     dt = float(np.mean(steps))
     if not dt > 0:
-        raise PiaroError(f"{win.path}: time does not increase")
+        raise PiaroError(f"{what}: time does not increase")
     dev = float(np.max(np.abs(steps - dt)))
     if dev >= GRID_TOL * dt:
         n = int(np.argmax(np.abs(steps - dt)))
         raise PiaroError(
-            f"{win.path}: non-uniform time grid: step {n} is {steps[n]:.6g} s, "
+            f"{what}: non-uniform time grid: step {n} is {steps[n]:.6g} s, "
             f"mean step {dt:.6g} s (deviation {dev / dt:.3g} of a step, "
             f"limit {GRID_TOL:g})")
     return dt
+
+
+def check_grid(win):
+    """Uniform grid of a window file. Returns dt."""
+    return check_time_grid(win.time, win.path)
 
 
 def is_pow2(n):
