@@ -12,8 +12,10 @@
 #   make check             CI: pytest, then make build, then the sign-off of the amplifier
 #                          (signoff/piaro.toml, all five corners) and of the drawn power stage
 #                          (signoff/pa_power.toml); a verdict of PASS or OPEN passes
-#   make study CORNER=tt   the power-stage sizing study (study/study.toml, ps_study) as a table; not CI.
-#                          AT="n=20,22,24" sweeps a parameter of the deck, FIELDS="..." picks columns
+#   make study CORNER=tt   the power-stage study (study/study.toml, ps_study) as a table; not CI.
+#                          AT="vcg=1.3,1.35 ag0=0.14" sets or sweeps deck parameters, FIELDS="..." picks
+#                          columns, STUDY_OUT=build/study_a/tt the run folder (its log beside it),
+#                          STUDY_CONFIG=study/study_x.toml the drawn core extracted (after make layout)
 # The drawn power stage's targets (make layout, lvs, pex, straps, layout-plot) are in mk/layout.mk.
 SHELL := /bin/bash
 CORNER ?= tt
@@ -126,8 +128,12 @@ check: venv
 # The power-stage sizing study (not CI): signoff sim's lines, kept in $(STUDY_OUT).log, then as
 # a table (study/table.py). signoff empties --out first, so the log stands beside it.
 STUDY_OUT ?= build/study
+STUDY_CONFIG ?= study/study.toml
+STUDY_FIELDS ?= p1_dbm p2_dbm pae2_pct ips2_ma v1_2_v dpk2_v hv2_v r31_2 ph3_2_deg lv2_v mmin2_v
 study: venv
+	mkdir -p $(dir $(STUDY_OUT))
 	set -o pipefail; \
-	signoff sim study/study.toml ps_study --corner $(CORNER) -j $(JOBS) --out $(STUDY_OUT) \
-	  $(if $(AT),--at $(AT)) | tee $(STUDY_OUT).log
-	$(PY) study/table.py $(STUDY_OUT).log $(FIELDS)
+	signoff sim $(STUDY_CONFIG) ps_study --corner $(CORNER) -j $(JOBS) --out $(STUDY_OUT) \
+	  $(foreach a,$(AT),--at $(a)) | tee $(STUDY_OUT).log
+	$(PY) study/table.py $(STUDY_OUT).log $(or $(FIELDS),$(STUDY_FIELDS))
+	$(PY) study/window.py $(STUDY_OUT).log

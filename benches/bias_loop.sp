@@ -16,12 +16,12 @@ Vt2 t2 0 {vdd}
 Vt1 t1 0 0
 Vt0 t0 0 0
 * the cascode gates from the divider cell, as in the amplifier
-XC vdd 0 en vcgd vcg pa_cgdiv
+XC vdd 0 0 en iref vcgd vcg pa_cgdiv
 * stage drains at vdd through ammeters
 Vps vdd dps 0
 Vdr vdd ddr 0
 Vrd rd rdp 0
-XB vdd 0 iref en t2 t1 t0 rg rd vg_drv vg_ps pa_bias
+XB vdd 0 iref en t2 t1 t0 rg rd vg_drv vg_ps vcg pa_bias
 XP vg_ps dps vcg rgr rdp 0 pa_power
 XD vg_drv ddr vcgd 0 pa_driver
 * the RF networks' coupling capacitors at the two CS gates (AC ground at their far side)

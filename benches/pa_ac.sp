@@ -1,6 +1,7 @@
 pa_ac: drain impedance of the power stage (DR2), gain split through the networks (DR11, DR20)
 * Small signal, biased as in operation (trim at mid-code, supply through the bond wire). Three runs:
-* 1. zd_f0_ohm, zd_2f0_ohm, zd_3f0_ohm: |v(d3)| for 1 A into d3, M4 in place, 50 ohm source and load.
+* 1. zd_f0_ohm, zd_2f0_ohm, zd_3f0_ohm: |v(d3) - v(vss_ps)| for 1 A from vss_ps into d3, M4 in
+*    place, 50 ohm source and load; rd_f0_ohm its real part at f0, zd_3f0_deg its angle at 3f0.
 * 2. Gain split at f0 from a 50 ohm source of 1 V EMF; each block's loss from its coils' branch
 *    currents (R = w0 L/10) and its resistors (the 55 mohm of the cap_cmim are left out there), except
 *    the output network's: out_loss_db is exact, the power into the termination at d3 against the power
@@ -13,31 +14,36 @@ pa_ac: drain impedance of the power stage (DR2), gain split through the networks
 *    the gate left on the interstage, mid's swing came back through Cgd and gm3 and the share read
 *    102-107 % at the cold corners: that is the interstage's affair, not mid's shunt.
 .include ../spice/piaro.spice
+.include ../spice/package.spice
+.param lgnd=1
 
-VSUP vs 0 {vdd}
-LSUP vs vsl 0.5n
-RSUP vsl vdd 0.1
-IREF vs iref 100u
-VEN en 0 {vdd}
-VT2 t2 0 {vdd}
-VT1 t1 0 0
-VT0 t0 0 0
+VSUP vdd_pcb 0 {vdd}
+IREF vdd_pcb iref_pcb 100u
+VEN en_pcb 0 {vdd}
+VT2 t2_pcb 0 {vdd}
+VT1 t1_pcb 0 0
+VT0 t0_pcb 0 0
 VSRC src 0 dc 0 ac 0
-RS src rfin 50
-RL rfout 0 50
-XDUT vdd 0 rfin rfout iref en t2 t1 t0 piaro
-IINJ 0 xdut.d3 dc 0 ac 1
-IMID 0 xdut.xps.xcore.mid dc 0 ac 0
-CG3 xdut.g3 0 1e-18
+RS src rfin_pcb 50
+RL rfout_pcb 0 50
+XPKG vdd_pcb rfin_pcb rfout_pcb iref_pcb en_pcb t2_pcb t1_pcb t0_pcb vdd vss vss_ps rfin rfout iref en t2 t1 t0
++ package lscale={lgnd}
+XDUT vdd vss vss_ps rfin rfout iref en t2 t1 t0 piaro
+IINJ vss_ps xdut.d3 dc 0 ac 1
+IMID vss_ps xdut.xps.xcore.mid dc 0 ac 0
+CG3 xdut.g3 vss_ps 1e-18
 .control
 set num_threads=1
 let w0 = 2*pi*4.8e9
 ac lin 3 4.8G 14.4G
-let zd = mag(v(xdut.d3))
+let zdc = v(xdut.d3) - v(vss_ps)
+let zd = mag(zdc)
 let zd_f0_ohm = zd[0]
+let rd_f0_ohm = real(zdc[0])
 let zd_2f0_ohm = zd[1]
 let zd_3f0_ohm = zd[2]
-print zd_f0_ohm zd_2f0_ohm zd_3f0_ohm
+let zd_3f0_deg = 180/pi*cph(zdc)[2]
+print zd_f0_ohm rd_f0_ohm zd_2f0_ohm zd_3f0_ohm zd_3f0_deg
 alter iinj ac = 0
 alter vsrc ac = 1
 ac lin 1 4.8G 4.8G
@@ -48,19 +54,19 @@ let rlsh = rq*@l.xdut.xterm.xlsh.l1[inductance]
 let rl2 = rq*@l.xdut.xterm.xl2.l1[inductance]
 let rl3 = rq*@l.xdut.xterm.xl3.l1[inductance]
 let rlm = rq*@l.xdut.xmo.xlm.l1[inductance]
-let rrin = @r.xdut.xmin.rin[resistance]
-let rrdmp = @r.xdut.xis.rdmp[resistance]
+let irin = i(v.xdut.xmin.xrin.vm)
+let irdmp = i(v.xdut.xis.xrdmp.vm)
 let pav = 1/(8*50)
-let pin = 0.5*real(v(rfin)*conj((v(src) - v(rfin))/50))
-let ploss_in = 0.5*(mag(i(l.xdut.xmin.xlin.l1))^2*rlin + mag(v(xdut.g1) - v(xdut.xmin.ac))^2/rrin)
-let ploss_is = 0.5*(mag(i(l.xdut.xis.xld.l1))^2*rld + mag(v(xdut.g3) - v(xdut.xis.dm))^2/rrdmp)
-let pout = 0.5*mag(v(rfout))^2/50
+let pin = 0.5*real(v(rfin_pcb)*conj((v(src) - v(rfin_pcb))/50))
+let ploss_in = 0.5*(mag(i(l.xdut.xmin.xlin.l1))^2*rlin + real((v(xdut.g1) - v(xdut.xmin.ac))*conj(irin)))
+let ploss_is = 0.5*(mag(i(l.xdut.xis.xld.l1))^2*rld + real((v(xdut.g3) - v(xdut.xis.dm))*conj(irdmp)))
+let pout = 0.5*mag(v(rfout_pcb))^2/50
 let ploss_out = 0.5*(mag(i(l.xdut.xterm.xlsh.l1))^2*rlsh + mag(i(l.xdut.xterm.xl2.l1))^2*rl2 + mag(i(l.xdut.xterm.xl3.l1))^2*rl3 + mag(i(l.xdut.xmo.xlm.l1))^2*rlm)
 let iterm = i(l.xdut.xterm.xl2.l1) + i(l.xdut.xmo.xlm.l1) - i(l.xdut.xterm.xlsh.l1)
-let pd3 = 0.5*real(v(xdut.d3)*conj(iterm))
+let pd3 = 0.5*real((v(xdut.d3) - v(vss_ps))*conj(iterm))
 let ccc = @c.xdut.xis.xcc.xc1.c1[capacitance]
 let icc = (v(xdut.d1) - v(xdut.g3))*j(w0*ccc)
-let idmp = (v(xdut.g3) - v(xdut.xis.dm))/rrdmp
+let idmp = irdmp
 let pg3 = 0.5*real(v(xdut.g3)*conj(icc - idmp))
 let pg1 = pin - ploss_in
 let pd1 = pg3 + ploss_is

@@ -1,19 +1,21 @@
 pa_sp: S-parameters of Piaro from 0.5 to 15 GHz, Mu and the 4.8 GHz figures
-* The supply reaches the vdd pin through a bond wire (0.5 nH, 0.1 ohm), not ideally: the on-chip
-* bypass and the tuning must hold with it (second review, case 1).
+* The chip in its package: ports, supply and sources on the board side of the bond wires.
+* lgnd: every ground wire's inductance times lgnd (2 for the doubled-ground record).
 .include ../spice/piaro.spice
+.include ../spice/package.spice
+.param lgnd=1
 
-VSUP vs 0 {vdd}
-LSUP vs vsl 0.5n
-RSUP vsl vdd 0.1
-IREF vs iref 100u
-VEN en 0 {vdd}
-VT2 t2 0 {vdd}
-VT1 t1 0 0
-VT0 t0 0 0
-V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-XDUT vdd 0 rfin rfout iref en t2 t1 t0 piaro
+VSUP vdd_pcb 0 {vdd}
+IREF vdd_pcb iref_pcb 100u
+VEN en_pcb 0 {vdd}
+VT2 t2_pcb 0 {vdd}
+VT1 t1_pcb 0 0
+VT0 t0_pcb 0 0
+V1 rfin_pcb 0 dc 0 ac 1 portnum 1 z0 50
+V2 rfout_pcb 0 dc 0 ac 0 portnum 2 z0 50
+XPKG vdd_pcb rfin_pcb rfout_pcb iref_pcb en_pcb t2_pcb t1_pcb t0_pcb vdd vss vss_ps rfin rfout iref en t2 t1 t0
++ package lscale={lgnd}
+XDUT vdd vss vss_ps rfin rfout iref en t2 t1 t0 piaro
 
 .control
 set num_threads=1

@@ -8,10 +8,12 @@
 CROSSING_OUT ?= build/crossing/x
 CROSSING_JOBS ?= 3
 CROSSING_CORNERS ?= ss_hot_bcs,ss_cold_wcs,ff_cold_wcs,ff_hot_bcs,ff_hot_1v7,ff_cold_1v7,ss_cold_2v1,ss_hot_2v1
-CROSSING_BENCHES ?= pa_sp pa_idle bias_loop cgdiv_check pa_power_ratio
+CROSSING_BENCHES ?= pa_sp pa_idle bias_loop cgdiv_check clamp_loop pa_power_ratio
 CROSSING_FIELDS ?= pa_sp.s21_db pa_sp.s11_db pa_sp.mu_min pa_sp.mu_band_min pa_idle.iq_ps_ma \
   pa_idle.iq_drv_ma bias_loop.bias_pm_deg cgdiv_check.vcg_ps_v cgdiv_check.vcg_drv_v \
-  cgdiv_check.i_string_ma cgdiv_check.rc_ps_ns cgdiv_check.rc_drv_ns pa_power_ratio.ratio
+  cgdiv_check.i_string_ma cgdiv_check.clamp_on cgdiv_check.tau_ps_ns cgdiv_check.rc_ps_ns \
+  cgdiv_check.rc_drv_ns clamp_loop.clamp_pm_deg pa_power_ratio.ratio pa_sweep.op1db_dbm \
+  pa_sweep.pae_op1db_pct pa_sweep.vhv_max_v pa_sweep.vlv_max_v
 
 .PHONY: crossing
 

@@ -203,6 +203,8 @@ def main(argv=None):
     if deck.count(inc) != 1:
         raise PiaroError("benches/model_steps.sp: no single include of ../spice/piaro.spice")
     deck = deck.replace(inc, f".include {header}\n.include {netlist}\n.include top.spice\n")
+    deck = re.sub(r"^\.include \.\./spice/(\S+)$",
+                  lambda m: f".include {os.path.join(root, 'spice', m.group(1))}", deck, flags=re.M)
     open(os.path.join(run, "run_steps.sp"), "w").write(deck)
     ngspice(run, "run_steps.sp", "run_steps.log")
     plan = read_plan(os.path.join(run, "steps_plan.txt"))

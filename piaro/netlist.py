@@ -2,7 +2,8 @@
 
 Lines are read as ngspice reads them: case-insensitive except file names, `+` continues a card,
 `;`, ` $` and ` //` start in-line comments, `.control` .. `.endc` is skipped. The bench places the
-top as `xdut` and ties each of its ports to a node of the same name, except vss (ground). Inside a
+top as `xdut` and ties each of its ports to a node of the same name (the grounds too, since the
+chip sits in its package; a caller may still map some ports to ground). Inside a
 leaf cell an X instance of a subcircuit that is neither defined nor a kit device is an error, and
 so is a leaf cell that is never instantiated.
 """
@@ -356,10 +357,11 @@ def _walk(nl, sub, prefix, net_map, cell, stack, devices, seen_cells, cells):
                                   cell, el.where))
 
 
-def design_devices(root, top="spice/piaro.spice", inst="xdut"):
-    """Parse a checkout and return its mapped leaf-cell devices."""
+def design_devices(root, top="spice/piaro.spice", inst="xdut", ground_ports=()):
+    """Parse a checkout and return its mapped leaf-cell devices. The benches place the chip in its
+    package, so by default every port of the top, its grounds too, is a bench node of its name."""
     nl = load_design(root, top)
-    devices = flatten(nl, "piaro", inst)
+    devices = flatten(nl, "piaro", inst, ground_ports=ground_ports)
     if not devices:
         raise PiaroError(f"no device instance found in the leaf cells {', '.join(LEAF_CELLS)}")
     return devices

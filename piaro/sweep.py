@@ -155,6 +155,19 @@ def f0_amplitude(v, cycles, node):
     return a1
 
 
+def third_harmonic(v, cycles, node):
+    """(|V3|/|V1|, phase of V3 against V1 in degrees) of a window: with the window written as
+    |V1| cos(th) + |V3| cos(3 th + phi), phi = arg A3 - 3 arg A1 wrapped to (-180, 180]; at 180
+    degrees the third harmonic flattens the peak of V1."""
+    a = harmonics(v, cycles, 3)
+    a1 = f0_amplitude(v, cycles, node)
+    phi = math.degrees(np.angle(a[3]) - 3.0 * np.angle(a[1]))
+    phi = (phi + 180.0) % 360.0 - 180.0
+    if phi <= -180.0:
+        phi += 360.0
+    return abs(a[3]) / a1, phi
+
+
 def stage_figures(plan, comp, rest, comps, idcs, rests, troughs):
     """The figures of the --comp, --idc, --rest and --trough options (DR13, DR15, DR16, DR18):
     the window at compression is comp.step, the lowest step is rest."""
@@ -193,6 +206,9 @@ def main(argv=None):
     ap.add_argument("--tone", action="append", default=[], metavar="NAME=NODE",
                     help="also print NAME = the f0 amplitude (V, peak) of V(NODE) over the "
                          "window at compression (e.g. RF left on the chip's supply)")
+    ap.add_argument("--tone-across", action="append", default=[], metavar="NAME=NODE,REF",
+                    help="also print NAME = the f0 amplitude (V, peak) of V(NODE) - V(REF) over "
+                         "the window at compression (e.g. RF across the chip's supply bypass)")
     ap.add_argument("--comp", action="append", default=[], metavar="NAME=IN,OUT",
                     help="also print NAME = the compression (dB, positive when compressed) of "
                          "the f0 voltage gain |V1(OUT)/V1(IN)| in the window at compression "
@@ -201,6 +217,10 @@ def main(argv=None):
     ap.add_argument("--idc", action="append", default=[], metavar="NAME=COLUMN",
                     help="also print NAME = the mean, in mA, of a current column of the plan "
                          "(`column =`, in A) over the window at compression (e.g. a coil's DC)")
+    ap.add_argument("--h3", action="append", default=[], metavar="NAME=NODE,REF",
+                    help="also print NAME = |V3|/|V1| of V(NODE) - V(REF) over the window at "
+                         "compression, and NAME_deg = the phase of V3 against V1 (180 flattens "
+                         "the peak)")
     ap.add_argument("--rest", action="append", default=[], metavar="NAME=NODE",
                     help="also print NAME = mean V(NODE) over the lowest step's window (at rest)")
     ap.add_argument("--trough", action="append", default=[], metavar="NAME=NODE",
@@ -208,10 +228,12 @@ def main(argv=None):
                          "compression")
     args = ap.parse_args(argv)
     tones = named_nodes(args.tone, "--tone", 1)
+    acrosses = named_nodes(args.tone_across, "--tone-across", 2)
     drops = named_nodes(args.drop, "--drop", 2)
     comps = named_nodes(args.comp, "--comp", 2)
     idcs = named_nodes(args.idc, "--idc", 1)
     rests = named_nodes(args.rest, "--rest", 1)
+    h3s = named_nodes(args.h3, "--h3", 2)
     troughs = named_nodes(args.trough, "--trough", 1)
 
     run = run_dir(args.dir)
@@ -241,6 +263,11 @@ def main(argv=None):
         figures.append((name, float(np.mean(volts(a) - volts(b)))))
     for name, node in tones:
         figures.append((name, abs(harmonics(volts(node), plan.cycles, 1)[1])))
+    for name, node, ref in acrosses:
+        figures.append((name, abs(harmonics(volts(node) - volts(ref), plan.cycles, 1)[1])))
+    for name, node, ref in h3s:
+        ratio, phi = third_harmonic(volts(node) - volts(ref), plan.cycles, node)
+        figures += [(name, ratio), (name + "_deg", phi)]
     figures += stage_figures(plan, comp, used[0], comps, idcs, rests, troughs)
     seen = set()
     for name, v in figures:

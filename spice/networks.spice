@@ -13,26 +13,39 @@ R1 m b {2*3.14159265*4.8e9*l/10}
 XC1 a b cap_cmim w={sqrt(c/1.5e-15)*1e-6} l={sqrt(c/1.5e-15)*1e-6}
 .ends cmim
 
+* An rppd of resistance r at typ and width w: 260 ohm/sq over w + 6 nm, 35 ohm um a head.
+* VM: its current, for the benches' loss figures.
+.subckt rpoly a b sub r=100 w=2u
+VM a ai 0
+XR1 ai b sub rppd w={w} l={(r - 70e-6/w)*(w + 0.006e-6)/260} b=0 m=1
+.ends rpoly
+
+* An rsil of resistance r at typ and width w: 7 ohm/sq over w + 10 nm, 4.5 ohm um a head.
+.subckt rsilr a b sub r=1 w=10u
+VM a ai 0
+XR1 ai b sub rsil w={w} l={(r - 9e-6/w)*(w + 0.01e-6)/7} b=0 m=1
+.ends rsilr
+
 * match_in (DR10): rfin -> series Cin (DC block and the series arm of a high-pass L-section) -> gate;
 * at the gate a shunt coil Lin and a shunt resistor Rin to a node that is AC ground (Cgnd), so that
 * neither loads the gate's DC bias. Rin sets the real part and damps low frequencies.
 .subckt match_in rfin gate vss cin=4.7p lin=1.86n rin=115 cgnd=10p
 XCIN rfin gate cmim c={cin}
 XLIN gate ac coil l={lin}
-RIN gate ac {rin}
+XRIN gate ac vss rpoly r={rin} w=4u
 XCG ac vss cmim c={cgnd}
 .ends match_in
 
 * interstage: driver drain coil Ld from the driver's own supply (resonates the driver's drain and
 * the power stage's gate capacitance at f0, and feeds the driver's DC), series coupling Cc, and at
-* the power-stage gate a damping branch Rdmp + Cdmp to vss. Mu does not depend on Rdmp (pa_sp, 80
-* ohm to open, design notes 25). Rdmp 300 ohm beside Ld's own loss (Q w0 Ld, about 170 ohm) holds
-* the tank's Q near 6.4 (coil and branch alone) should the coil's Q come out above 10, for 0.3
-* point of PAE at ss_hot against none (pa_sweep, Rin 160 ohm); 80 ohm cost 1.3 points and 1.7 dB.
+* the power-stage gate a damping branch Rdmp + Cdmp to the power stage's ground. Mu does not depend
+* on Rdmp, in the package too.
+* Rdmp 300 ohm beside Ld's own loss (Q w0 Ld, about 170 ohm) holds the tank's Q near 6.4 should
+* the coil's Q come out above 10, for 0.3 point of PAE at ss_hot; 80 ohm cost 1.3 points and 1.7 dB.
 .subckt interstage vdd dd gate vss ld=0.4n cc=6p rdmp=60 cdmp=3p
 XLD vdd dd coil l={ld}
 XCC dd gate cmim c={cc}
-RDMP gate dm {rdmp}
+XRDMP gate dm vss rpoly r={rdmp} w=2u
 XCD dm vss cmim c={cdmp}
 .ends interstage
 

@@ -67,7 +67,7 @@ def _jitter(text):
     (lambda p: p.replace("node = s1 xdut.xcg.top\n", ""), None, "missing node xdut.xcg.top"),
     (None, _jitter, "non-uniform time grid"),
     (None, lambda w: w.splitlines()[0] + "\n", "empty window file"),
-    (None, lambda w: w.replace(" s18\n", " sx\n", 1), "missing column s18"),
+    (None, lambda w: w.replace(" s19\n", " sx\n", 1), "missing column s19"),
 ])
 def test_idle_errors(tmp_path, plan_edit, window_edit, msg):
     d = _copy_case(tmp_path, plan_edit, window_edit)

@@ -21,13 +21,19 @@ from piaro.nodes import render  # noqa: E402
 NET = CASES / "netlist"
 
 
-def devices(root=NET, inst="xdut"):
-    return netlist.design_devices(str(root), "spice/piaro.spice", inst)
+def devices(root=NET, inst="xdut", ground_ports=()):
+    return netlist.design_devices(str(root), "spice/piaro.spice", inst, ground_ports)
+
+
+def test_a_ground_port_maps_to_ground():
+    """A caller may still tie a port to ground: vss then maps to '0'."""
+    got = {d.path: list(d.nodes) for d in devices(ground_ports=("vss",))}
+    assert got["xdut.xps.xm3[2]"] == ["xdut.xps.mid", "xdut.gps", "0", "0"]
 
 
 def test_mapping_of_the_case_netlist():
     """Ports map to the parent's nets (top ports to bench nodes of the same name,
-    vss and gnd to 0), internal nets get the instance path, nested instances
+    vss too; a net on gnd to 0), internal nets get the instance path, nested instances
     (pa_power -> replica) stack their paths, brackets stay in names."""
     got = {d.path: (d.model, list(d.nodes)) for d in devices()}
     assert got == mc.EXPECTED_DEVICES
@@ -67,14 +73,14 @@ def test_instance_name_option():
     got = {d.path for d in devices(inst="xpa")}
     assert "xpa.xps.xm3[1]" in got
     d = {x.path: x for x in devices(inst="xpa")}["xpa.xps.xm4"]
-    assert d.nodes == ["xpa.dps", "xpa.vcgp", "xpa.xps.mid", "0"]
+    assert d.nodes == ["xpa.dps", "xpa.vcgp", "xpa.xps.mid", "vss"]
 
 
 def test_stress_nodes_order_and_ground():
     nodes = netlist.stress_nodes(devices())
     assert "0" not in nodes and len(nodes) == len(set(nodes))
     assert set(nodes) == {n for _, ns in mc.EXPECTED_DEVICES.values() for n in ns} - {"0"}
-    assert nodes[:3] == ["xdut.xdrv.mid", "rfin", "xdut.dd"]
+    assert nodes[:3] == ["xdut.xdrv.mid", "rfin", "vss"]
 
 
 def test_nodes_cli(tmp_path):

@@ -129,3 +129,34 @@ def test_trough_on_a_sample_and_compression_sign():
     rest.win, comp.step.win = comp.step.win, rest.win
     figs = dict(sweep.stage_figures(plan, comp, rest, [("c", "a", "b")], [], [], []))
     assert figs["c"] == pytest.approx(-20 * np.log10(2.2 / 2.0), abs=1e-12)
+
+
+@pytest.mark.parametrize("ratio,phi", [(0.2, 180.0), (0.1, -90.0), (0.35, 30.0), (0.05, 0.0)])
+def test_third_harmonic_ratio_and_phase(ratio, phi):
+    """A window |V1| cos(th + a) + |V3| cos(3 (th + a) + phi) on a grid of 16 cycles: the ratio
+    and phi come back whatever the phase a of V1, plus a DC part and a fifth harmonic."""
+    n, cycles, a = 1024, 16, 0.7
+    th = 2 * np.pi * cycles * np.arange(n) / n
+    v = 1.3 + 0.9 * np.cos(th + a) + 0.9 * ratio * np.cos(3 * (th + a) + np.radians(phi)) \
+        + 0.05 * np.cos(5 * th)
+    got_ratio, got_phi = sweep.third_harmonic(v, cycles, "d")
+    assert got_ratio == pytest.approx(ratio, abs=1e-9)
+    dphi = (got_phi - phi + 180.0) % 360.0 - 180.0
+    assert abs(dphi) < 1e-6
+    assert -180.0 < got_phi <= 180.0
+
+
+def test_third_harmonic_option_needs_two_nodes():
+    r = run("--h3", "v3v1=xdut.dps")
+    assert r.returncode != 0 and "--h3 'v3v1=xdut.dps': expected NAME=NODE1,NODE2" in r.stderr
+
+
+def test_tone_across_a_quiet_reference_equals_the_tone():
+    """vdd carries no f0 in the case, so the drain's f0 across vdd is the drain's own; across
+    itself it is nothing."""
+    r = run("--tone", "a=xdut.dps", "--tone-across", "b=xdut.dps,vdd",
+            "--tone-across", "c=xdut.dps,xdut.dps")
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    assert f["b"] == pytest.approx(f["a"], rel=1e-9) and f["a"] > 0.1
+    assert f["c"] == 0.0

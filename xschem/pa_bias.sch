@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {pa_bias: replica bias of Piaro's two cascode stages (reference mirror with trim, replica loop, Rb/Cb feeds, enable)} -700 -1200 0 0 0.35 0.35 {}
-T {Ports in .subckt order (sim_pinnumber): vdd vss iref en t2 t1 t0 rg rd vg_drv vg_ps} -700 -1160 0 0 0.25 0.25 {}
+T {Ports in .subckt order (sim_pinnumber): vdd vss iref en t2 t1 t0 rg rd vg_drv vg_ps vcg} -700 -1160 0 0 0.25 0.25 {}
 T {All devices are sg13_hv: each touches vdd, en, a trim bit or an en-derived node, or spans more than 1.5 V with en low (DR6).} -700 -1130 0 0 0.25 0.25 {}
 T {Loop: rg -> replica CS (pa_power) -> rd -> MPC (folded CG) -> rg. MPM sources 28.3 x I(MPD) = 2.83 mA into rd, MNF sinks 0.1 mA at rg: the replica carries 2.73 mA (N = 11, Iq 30 mA).} -700 -1100 0 0 0.25 0.25 {}
 T {Dominant pole at rg (CBPS + CBDRV, 10 pF); rd is low-impedance (1/gm of MPC). PM 80 deg, UGF 68-109 MHz over the five corners (benches/bias_loop.sp).} -700 -1070 0 0 0.25 0.25 {}
@@ -20,6 +20,7 @@ C {iopin.sym} -660 -790 0 0 {name=p8 lab=rg sim_pinnumber=8}
 C {iopin.sym} -660 -760 0 0 {name=p9 lab=rd sim_pinnumber=9}
 C {iopin.sym} -660 -730 0 0 {name=p10 lab=vg_drv sim_pinnumber=10}
 C {iopin.sym} -660 -700 0 0 {name=p11 lab=vg_ps sim_pinnumber=11}
+C {iopin.sym} -660 -670 0 0 {name=p12 lab=vcg sim_pinnumber=12}
 T {Enable inverter} -700 -620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -500 -500 0 0 {name=MPI
 l=0.45u
@@ -596,3 +597,62 @@ N -500 1880 -500 1900 {lab=vss}
 C {lab_pin.sym} -500 1900 0 1 {name=l128 sig_type=std_logic lab=vss}
 T {CWVDD: vdd, the cell's rail to the pmos sources, about 200 um of 5 um Metal3: 25 fF (to vss, a small decoupling).
 vss: no load, the substrate is at vss. Local nodes (pa, x0, xf, yfix, nfix, yt*, nt*): device to device, under 1 fF each.} -420 1820 0 0 0.2 0.2 {}
+T {Start-up hold: rg (and through RBPS vg_ps) stays at vss until the power stage's cascode gate is up} -700 1950 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -500 2100 0 0 {name=MVP
+l=10u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N -480 2070 -480 2050 {lab=vdd}
+C {lab_pin.sym} -480 2050 0 1 {name=lh1 sig_type=std_logic lab=vdd}
+N -480 2130 -480 2150 {lab=hold}
+C {lab_pin.sym} -480 2150 0 1 {name=lh2 sig_type=std_logic lab=hold}
+N -480 2100 -390 2100 {lab=vdd}
+C {lab_pin.sym} -390 2100 0 1 {name=lh3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -520 2100 0 0 {name=lh4 sig_type=std_logic lab=vss}
+T {MVP: weak pull-up of hold, a few uA: hold sits at vdd while vcg is low (en low, and the first ns after en rises).} -300 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -500 2250 0 0 {name=MVN
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N -480 2220 -480 2200 {lab=hold}
+C {lab_pin.sym} -480 2200 0 1 {name=lh5 sig_type=std_logic lab=hold}
+N -480 2280 -480 2300 {lab=vss}
+C {lab_pin.sym} -480 2300 0 1 {name=lh6 sig_type=std_logic lab=vss}
+N -480 2250 -390 2250 {lab=vss}
+C {lab_pin.sym} -390 2250 0 1 {name=lh7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -520 2250 0 0 {name=lh8 sig_type=std_logic lab=vcg}
+T {MVN: one hv threshold (0.6-0.9 V at these uA) releases hold once vcg is up from vss: below the lowest vcg_ps (1.40 V at ff_cold; two thresholds in series, 1.3-1.4 V there, held the stage off), the line then at its level within a few ns.} -300 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -500 2550 0 0 {name=MHR
+l=0.45u
+w=40u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N -480 2520 -480 2500 {lab=rg}
+C {lab_pin.sym} -480 2500 0 1 {name=lh13 sig_type=std_logic lab=rg}
+N -480 2580 -480 2600 {lab=vss}
+C {lab_pin.sym} -480 2600 0 1 {name=lh14 sig_type=std_logic lab=vss}
+N -480 2550 -390 2550 {lab=vss}
+C {lab_pin.sym} -390 2550 0 1 {name=lh15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -520 2550 0 0 {name=lh16 sig_type=std_logic lab=hold}
+T {MHR: holds rg at vss against MPC's full 2.8 mA while the replica, starved by a low cascode gate, would drive rg and M3's gate toward vdd; off (pA) once released, so the loop is untouched.} -300 2510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -480 2700 0 0 {name=CWH
+model=cparasitic
+C=10f
+spiceprefix=X
+}
+N -480 2670 -480 2650 {lab=hold}
+C {lab_pin.sym} -480 2650 0 1 {name=lh17 sig_type=std_logic lab=hold}
+N -480 2730 -480 2750 {lab=vss}
+C {lab_pin.sym} -480 2750 0 1 {name=lh18 sig_type=std_logic lab=vss}
+T {CWH: hold, about 100 um of 1 um metal2: 10 fF.} -280 2660 0 0 0.2 0.2 {}

@@ -4,158 +4,104 @@ K {}
 V {}
 S {}
 E {}
-T {pa_cgdiv: supply-tracking rppd divider for the cascode gates, each string ending on a diode foot:
-vcg = Vf + k (vdd - Vf), k = (Rb + rd) / (Rhead + Rt + Rb + rd), rd = 1/gm of the foot (DR15)} -600 -1220 0 0 0.3 0.3 {}
-T {Two independent strings, one a stage, each its own foot and RC filter: the stages share no cascode-gate line.
-Each string: vdd, hv pmos head switch, top rppd Rt, line (filter node f_*), bottom rppd Rb, two diode-connected hv nmos to vss.
-The foot (2 x Vgs of an hv nmos, 1.45-1.75 V) tracks the hv threshold: high at ss, where M4 needs a high gate, low at ff,
-where M3's drain-gate stress needs a low one. At 1.7 V and ss the foot is nearly off and the line sits about 0.1 V under vdd.
-en high: inverter output en_b low, head switches on, pull-downs off.
-en low: head switches open (no string current), both lines pulled to vss through hv switches (DR7); each foot's upper node
-follows its line through Rb, and the node between the diodes sits between two diodes that conduct at any positive voltage.
-Every MOS is sg13_hv (DR6): each has a terminal at vdd, en or en_b, or sits in a string from vdd. No sg13_lv device in the cell.
-Settling (DR12): tau of each line = Rs x (bypass + the stage's gate) <= 20 ns at every corner, Rs = (Rhead + Rt) || (Rb + rd).
-Knobs (study/cgdiv_study.sp): slope: Rb (RBP, RBD); level and current: Rt (RTP, RTD); foot: MFP*, MFD* width.
-Keep the driver's string the power stage's times 3 in R (over 3 in width) so that both lines carry the same vcg.
-Wire loads (DR17): cparasitic on the lines and en_b, estimates beside them, until the cell is drawn.
-Ports in .subckt order (sim_pinnumber): vdd vss en vcg_drv vcg_ps. Figures: benches/cgdiv_check.sp.} -600 -1170 0 0 0.2 0.2 {}
+T {pa_cgdiv: cascode-gate lines of Piaro's two stages} -600 -1300 0 0 0.35 0.35 {}
+T {Power-stage line (vcg_ps): a string from vdd (pass MHP, en switch MHS, top leg RTP at node r, bottom leg RBP) that puts the line at
+0.965 vdd when the clamp is idle, and a one-sided clamp that holds the line down to Vref when the supply and the devices are fast.
+The clamp senses r with MS, a replica of M4 (M4's current per square) whose source sits on MT, a triode hv nmos with its gate on vdd that
+plays M3's knee: the stack carries the reference current (a copy of pa_bias's reference diode, ahead of the trim legs) exactly when r is at
+Vref, so Vref follows M4's capability over process, temperature and supply, and is above vdd at ss_hot (the clamp cannot engage there).
+Above Vref the stack's current, mirrored 1:1 by MPS/MPO, lifts g and throttles MHP (the line's clamp in DC, no current wasted in a sink);
+10 % further up MPK lifts x and the wide sink MK pulls r down, and MKC/MPB/MPBO let the sink's current throttle MHP at once.
+Loop: g is the dominant node; the line's 40 pF sits behind RTP, whose zero at RTP x 40 pF gives the phase (benches/clamp_loop.sp).
+LEVEL ELEMENT: MT's width sets Vref at every corner (study/clamp_study.sp steps it).
+Driver line (vcg_drv): the string on a two-diode foot, unchanged.
+en low: MHS and MHD open, both lines, g, x and the feet pulled to vss; pa_bias shorts iref, so the clamp's reference is off too.
+Every MOS is sg13_hv: each has a terminal at vdd, en or en_b, or can span more than 1.5 V with en low.
+Ports in .subckt order (sim_pinnumber): vdd vss vss_ps en iref vcg_drv vcg_ps. vss_ps: the power stage's ground, return of the line's bypass.
+Figures: benches/cgdiv_check.sp (levels, currents, settling, en low, slope, impedance), benches/clamp_loop.sp (phase margin).} -600 -1250 0 0 0.2 0.2 {}
 C {iopin.sym} -580 -900 0 0 {name=p1 lab=vdd sim_pinnumber=1}
 C {iopin.sym} -580 -870 0 0 {name=p2 lab=vss sim_pinnumber=2}
-C {iopin.sym} -580 -840 0 0 {name=p3 lab=en sim_pinnumber=3}
-C {iopin.sym} -580 -810 0 0 {name=p4 lab=vcg_drv sim_pinnumber=4}
-C {iopin.sym} -580 -780 0 0 {name=p5 lab=vcg_ps sim_pinnumber=5}
+C {iopin.sym} -580 -840 0 0 {name=p3 lab=vss_ps sim_pinnumber=3}
+C {iopin.sym} -580 -810 0 0 {name=p4 lab=en sim_pinnumber=4}
+C {iopin.sym} -580 -780 0 0 {name=p5 lab=iref sim_pinnumber=5}
+C {iopin.sym} -580 -750 0 0 {name=p6 lab=vcg_drv sim_pinnumber=6}
+C {iopin.sym} -580 -720 0 0 {name=p7 lab=vcg_ps sim_pinnumber=7}
 T {Inverter en -> en_b} -320 -1000 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -300 -900 0 0 {name=MIP
 l=0.45u
-w=8u
-ng=1
+w=40u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 N -280 -930 -280 -950 {lab=vdd}
-C {lab_pin.sym} -280 -950 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -280 -950 0 1 {name=lp1 sig_type=std_logic lab=vdd}
 N -280 -870 -280 -850 {lab=en_b}
-C {lab_pin.sym} -280 -850 0 1 {name=l2 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} -280 -850 0 1 {name=lp2 sig_type=std_logic lab=en_b}
 N -280 -900 -190 -900 {lab=vdd}
-C {lab_pin.sym} -190 -900 0 1 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -320 -900 0 0 {name=l4 sig_type=std_logic lab=en}
+C {lab_pin.sym} -190 -900 0 1 {name=lp3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -320 -900 0 0 {name=lp4 sig_type=std_logic lab=en}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 -760 0 0 {name=MIN
 l=0.45u
-w=4u
-ng=1
+w=20u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 N -280 -790 -280 -810 {lab=en_b}
-C {lab_pin.sym} -280 -810 0 1 {name=l5 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} -280 -810 0 1 {name=lp5 sig_type=std_logic lab=en_b}
 N -280 -730 -280 -710 {lab=vss}
-C {lab_pin.sym} -280 -710 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -280 -710 0 1 {name=lp6 sig_type=std_logic lab=vss}
 N -280 -760 -190 -760 {lab=vss}
-C {lab_pin.sym} -190 -760 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -320 -760 0 0 {name=l8 sig_type=std_logic lab=en}
-T {MIP, MIN: hv, en is a CMOS level at vdd (DR6). They drive 214u of head-switch gates
-and the two pull-downs: 4u / 8u at L = 0.45u give en_b edges of a few ns, well inside
-the 20 ns settling; the PMOS twice as wide for edges of about equal speed.} -100 -880 0 0 0.2 0.2 {}
+C {lab_pin.sym} -190 -760 0 1 {name=lp7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -320 -760 0 0 {name=lp8 sig_type=std_logic lab=en}
+T {MIP, MIN: hv, en is a CMOS level at vdd; they drive 1.1 mm of switch gates (MHS, MHD, the pull-downs), en_b in about 1 ns.} -100 -800 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 60 -760 0 0 {name=CWE
 model=cparasitic
-C=20f
+C=40f
 spiceprefix=X
 }
 N 60 -790 60 -810 {lab=en_b}
-C {lab_pin.sym} 60 -810 0 1 {name=l9 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 60 -810 0 1 {name=lp9 sig_type=std_logic lab=en_b}
 N 60 -730 60 -710 {lab=vss}
-C {lab_pin.sym} 60 -710 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {CWE: en_b's wire to four gates across the cell, about 200 um of 1 um metal2: 20 fF.} 140 -790 0 0 0.2 0.2 {}
-T {Power-stage line (vcg_ps)} -520 -620 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -400 -520 0 0 {name=MHP
+C {lab_pin.sym} 60 -710 0 1 {name=lp10 sig_type=std_logic lab=vss}
+T {CWE: en_b's wire to the switches across the cell, about 400 um of 1 um metal2: 40 fF.} 260 -800 0 0 0.2 0.2 {}
+T {Power-stage line (vcg_ps): string and pass} -2500 -700 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -2400 -600 0 0 {name=MHP
 l=0.45u
-w=160u
-ng=16
+w=350u
+ng=35
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N -380 -550 -380 -570 {lab=vdd}
-C {lab_pin.sym} -380 -570 0 1 {name=l11 sig_type=std_logic lab=vdd}
-N -380 -490 -380 -470 {lab=tp_ps}
-C {lab_pin.sym} -380 -470 0 1 {name=l12 sig_type=std_logic lab=tp_ps}
-N -380 -520 -290 -520 {lab=vdd}
-C {lab_pin.sym} -290 -520 0 1 {name=l13 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -420 -520 0 0 {name=l14 sig_type=std_logic lab=en_b}
-T {MHP: head switch, 160u at L = 0.45u: 54 ohm on at tt (1.9 V), a tenth of the string's top;
-it adds to Rt in the line's source resistance.} -200 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -380 -360 0 0 {name=RTP
-w=2u
-l=3.96u
-model=rppd
-body=vss
-b=0
-m=1
-spiceprefix=X
-}
-N -380 -390 -380 -410 {lab=tp_ps}
-C {lab_pin.sym} -380 -410 0 1 {name=l15 sig_type=std_logic lab=tp_ps}
-N -380 -330 -380 -310 {lab=f_ps}
-C {lab_pin.sym} -380 -310 0 1 {name=l16 sig_type=std_logic lab=f_ps}
-T {RTP: top leg Rt, 550 ohm (260 ohm/sq x 1.98 sq + 35 ohm of heads). LEVEL AND CURRENT KNOB.
-At 1.7 V and ss the foot is nearly off, so the line sits (vdd - vcg) = Rt x I under vdd and its source
-resistance is about Rhead + Rt: 550 ohm holds tau at or under 20 ns with 44 pF at ss_hot (wcs).
-At 2.1 V it carries (2.1 - vcg)/Rt, 0.75 mA at ff_cold: current x tau is about (2.1 - vcg) x C, the cell's trade.
-+100 ohm: vcg -10 mV at ss_hot, -20 mV at ff_cold, -0.1 mA (cell) at ff_cold, tau +2.3 ns (study).} -200 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -380 -200 0 0 {name=RBP
-w=8u
-l=1u
-model=rppd
-body=vss
-b=0
-m=1
-spiceprefix=X
-}
-N -380 -230 -380 -250 {lab=f_ps}
-C {lab_pin.sym} -380 -250 0 1 {name=l17 sig_type=std_logic lab=f_ps}
-N -380 -170 -380 -150 {lab=ft_ps}
-C {lab_pin.sym} -380 -150 0 1 {name=l18 sig_type=std_logic lab=ft_ps}
-T {RBP: bottom leg Rb, 41 ohm (0.125 sq + 2 x 4.4 ohm of heads): k's resistor part, Rb/(Rhead + Rt + Rb) = 0.06;
-the foot's rd makes the rest: slope 0.47 V/V at tt (0.37-0.70 over the corners). SLOPE KNOB: each +27 ohm
-(+0.85 um) lifts vcg by 12 mV at ff_cold, 5 mV at tt, 2 mV at ss_hot. 8u wide for a short, accurate leg.} -200 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 -40 0 0 {name=MFP2
+N -2380 -630 -2380 -650 {lab=vdd}
+C {lab_pin.sym} -2380 -650 0 1 {name=lp11 sig_type=std_logic lab=vdd}
+N -2380 -570 -2380 -550 {lab=h}
+C {lab_pin.sym} -2380 -550 0 1 {name=lp12 sig_type=std_logic lab=h}
+N -2380 -600 -2290 -600 {lab=vdd}
+C {lab_pin.sym} -2290 -600 0 1 {name=lp13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -2420 -600 0 0 {name=lp14 sig_type=std_logic lab=g}
+T {MHP: the pass, which the clamp throttles; 350u: 36 ohm fully on at ss_hot, the largest share of the string's top that keeps the line's settling in budget.} -2200 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -2400 -450 0 0 {name=MHS
 l=0.45u
-w=120u
-ng=12
+w=1000u
+ng=100
 m=1
-model=sg13_hv_nmos
+model=sg13_hv_pmos
 spiceprefix=X
 }
-N -380 -70 -380 -90 {lab=ft_ps}
-C {lab_pin.sym} -380 -90 0 1 {name=l19 sig_type=std_logic lab=ft_ps}
-N -380 -10 -380 10 {lab=mf_ps}
-C {lab_pin.sym} -380 10 0 1 {name=l20 sig_type=std_logic lab=mf_ps}
-N -380 -40 -290 -40 {lab=vss}
-C {lab_pin.sym} -290 -40 0 1 {name=l21 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -420 -40 0 0 {name=l22 sig_type=std_logic lab=ft_ps}
-T {MFP2, MFP1: the foot, two diode-connected hv nmos, 120u at L = 0.45u each (M4's length, 12 fingers of 10u).
-Vf = 1.66 V at tt (0.37 mA), 1.59 V at ss_hot, 1.67 V at ff_cold: it follows the hv threshold over process and
-falls with temperature (below M4's zero-TC density). FOOT KNOB: narrower raises Vf and vcg at every corner and
-lowers the current; 80u: +24 mV at ss_hot, +54 mV at ff_cold, -0.13 mA (study).
-MFP2's bulk at vss: its body effect (Vsb = 0.75 V) is M4's, whose source sits on mid.} -200 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 100 0 0 {name=MFP1
-l=0.45u
-w=120u
-ng=12
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-N -380 70 -380 50 {lab=mf_ps}
-C {lab_pin.sym} -380 50 0 1 {name=l23 sig_type=std_logic lab=mf_ps}
-N -380 130 -380 150 {lab=vss}
-C {lab_pin.sym} -380 150 0 1 {name=l24 sig_type=std_logic lab=vss}
-N -380 100 -290 100 {lab=vss}
-C {lab_pin.sym} -290 100 0 1 {name=l25 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -420 100 0 0 {name=l26 sig_type=std_logic lab=mf_ps}
-C {sg13g2_pr/sg13_hv_nmos.sym} -760 100 0 0 {name=MZP
+N -2380 -480 -2380 -500 {lab=h}
+C {lab_pin.sym} -2380 -500 0 1 {name=lp15 sig_type=std_logic lab=h}
+N -2380 -420 -2380 -400 {lab=r}
+C {lab_pin.sym} -2380 -400 0 1 {name=lp16 sig_type=std_logic lab=r}
+N -2380 -450 -2290 -450 {lab=vdd}
+C {lab_pin.sym} -2290 -450 0 1 {name=lp17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -2420 -450 0 0 {name=lp18 sig_type=std_logic lab=en_b}
+T {MHS: en switch in series with the pass (g stays at vss with en low, so the pass is on the moment en rises); 1000u: 13 ohm at ss_hot.} -2200 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -2400 -300 0 0 {name=MGL
 l=0.45u
 w=2u
 ng=1
@@ -163,32 +109,55 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N -740 70 -740 50 {lab=mf_ps}
-C {lab_pin.sym} -740 50 0 1 {name=lzMZP1 sig_type=std_logic lab=mf_ps}
-N -740 130 -740 150 {lab=vss}
-C {lab_pin.sym} -740 150 0 1 {name=lzMZP2 sig_type=std_logic lab=vss}
-N -740 100 -650 100 {lab=vss}
-C {lab_pin.sym} -650 100 0 1 {name=lzMZP3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -780 100 0 0 {name=lzMZP4 sig_type=std_logic lab=en_b}
-T {MZP: with en low, empties the node between the diodes,
-which its two diodes would only hold near 0 V (0.25 V
-200 ns after en falls); 2u, off it leaks pA.} -1000 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -380 260 0 0 {name=CBP[1:12]
+N -2380 -330 -2380 -350 {lab=g}
+C {lab_pin.sym} -2380 -350 0 1 {name=lp19 sig_type=std_logic lab=g}
+N -2380 -270 -2380 -250 {lab=vss}
+C {lab_pin.sym} -2380 -250 0 1 {name=lp20 sig_type=std_logic lab=vss}
+N -2380 -300 -2290 -300 {lab=vss}
+C {lab_pin.sym} -2290 -300 0 1 {name=lp21 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -2420 -300 0 0 {name=lp22 sig_type=std_logic lab=en_b}
+T {MGL: holds g at vss with en low, so that the string starts fully on.} -2200 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -2380 -150 0 0 {name=RTP
+w=20u
+l=3.58u
+model=rppd
+body=vss
+b=0
+m=1
+spiceprefix=X
+}
+N -2380 -180 -2380 -200 {lab=r}
+C {lab_pin.sym} -2380 -200 0 1 {name=lp23 sig_type=std_logic lab=r}
+N -2380 -120 -2380 -100 {lab=f_ps}
+C {lab_pin.sym} -2380 -100 0 1 {name=lp24 sig_type=std_logic lab=f_ps}
+T {RTP: top leg, 50 ohm: with the 40 pF its zero (80 MHz) is the clamp loop's phase; string top MHP + MHS + RTP about 100 ohm at ss_hot, tau 4.5 ns.} -2180 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -2380 0 0 0 {name=RBP
+w=2u
+l=19.73u
+model=rppd
+body=vss
+b=0
+m=1
+spiceprefix=X
+}
+N -2380 -30 -2380 -50 {lab=f_ps}
+C {lab_pin.sym} -2380 -50 0 1 {name=lp25 sig_type=std_logic lab=f_ps}
+N -2380 30 -2380 50 {lab=vss}
+C {lab_pin.sym} -2380 50 0 1 {name=lp26 sig_type=std_logic lab=vss}
+T {RBP: bottom leg, 2.6 kohm: 0.965 vdd at the idle corners (1.64 V at 1.7 V), 0.5 mA at the clamped ones.} -2180 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -2380 150 0 0 {name=CBP[1:12]
 model=cap_cmim
 w=47u
 l=47u
 m=1
 spiceprefix=X
 }
-N -380 230 -380 210 {lab=f_ps}
-C {lab_pin.sym} -380 210 0 1 {name=l27 sig_type=std_logic lab=f_ps}
-N -380 290 -380 310 {lab=vss}
-C {lab_pin.sym} -380 310 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {CBP: RF bypass of the line, 12 x 47u x 47u (3.3 pF each, under the 5625 um2 MIM limit) = 40 pF:
-0.8 ohm at 4.8 GHz. M4's gate carries about half its drain current at f0; 13 pF and 3 ohm of gate
-resistance cost 1 dB of OP1dB and 2 points of PAE at tt, so the power stage's line is held three
-times stiffer than the plan's 3 ohm. With M4's gate (about 2.5 pF seen by the line) it sets tau.} -200 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 420 0 0 {name=MLP
+N -2380 120 -2380 100 {lab=f_ps}
+C {lab_pin.sym} -2380 100 0 1 {name=lp27 sig_type=std_logic lab=f_ps}
+N -2380 180 -2380 200 {lab=vss_ps}
+C {lab_pin.sym} -2380 200 0 1 {name=lp28 sig_type=std_logic lab=vss_ps}
+T {CBP: RF bypass, 12 x 47u x 47u = 40 pF to the power stage's ground vss_ps: 0.83 ohm at 4.8 GHz.} -2180 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -2400 300 0 0 {name=MLP
 l=0.45u
 w=10u
 ng=1
@@ -196,16 +165,15 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N -380 390 -380 370 {lab=f_ps}
-C {lab_pin.sym} -380 370 0 1 {name=l29 sig_type=std_logic lab=f_ps}
-N -380 450 -380 470 {lab=vss}
-C {lab_pin.sym} -380 470 0 1 {name=l30 sig_type=std_logic lab=vss}
-N -380 420 -290 420 {lab=vss}
-C {lab_pin.sym} -290 420 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -420 420 0 0 {name=l32 sig_type=std_logic lab=en_b}
-T {MLP: pull-down of the line with en low (DR7); hv, its gate is en_b; through RBP it also empties the foot.
-10u: the line is below 50 mV within about 50 ns of en falling; off, it leaks pA.} -200 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -380 580 0 0 {name=RGP
+N -2380 270 -2380 250 {lab=f_ps}
+C {lab_pin.sym} -2380 250 0 1 {name=lp29 sig_type=std_logic lab=f_ps}
+N -2380 330 -2380 350 {lab=vss}
+C {lab_pin.sym} -2380 350 0 1 {name=lp30 sig_type=std_logic lab=vss}
+N -2380 300 -2290 300 {lab=vss}
+C {lab_pin.sym} -2290 300 0 1 {name=lp31 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -2420 300 0 0 {name=lp32 sig_type=std_logic lab=en_b}
+T {MLP: pulls the line to vss with en low (r follows through RTP); off it leaks pA.} -2200 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -2380 450 0 0 {name=RGP
 w=200u
 l=0.5u
 model=rppd
@@ -214,34 +182,305 @@ b=0
 m=1
 spiceprefix=X
 }
-N -380 550 -380 530 {lab=f_ps}
-C {lab_pin.sym} -380 530 0 1 {name=l33 sig_type=std_logic lab=f_ps}
-N -380 610 -380 630 {lab=vcg_ps}
-C {lab_pin.sym} -380 630 0 1 {name=l34 sig_type=std_logic lab=vcg_ps}
-T {RGP: series gate resistor of M4 (3600u), about 1 ohm, damps the cascode; the port is its gate side.
-M4's gate carries about half its drain current at 4.8 GHz, so each ohm here moves mid and costs
-PAE (3 ohm: -0.2 dB OP1dB); Mu stays above 1 with 0.5-1 ohm (pa_sp). 200u wide for the RF current.} -200 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -380 740 0 0 {name=CWP1
+N -2380 420 -2380 400 {lab=f_ps}
+C {lab_pin.sym} -2380 400 0 1 {name=lp33 sig_type=std_logic lab=f_ps}
+N -2380 480 -2380 500 {lab=vcg_ps}
+C {lab_pin.sym} -2380 500 0 1 {name=lp34 sig_type=std_logic lab=vcg_ps}
+T {RGP: series gate resistor of M4, about 1 ohm, damps the cascode; the port is its gate side.} -2180 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -2380 600 0 0 {name=CWP1
 model=cparasitic
 C=150f
 spiceprefix=X
 }
-N -380 710 -380 690 {lab=f_ps}
-C {lab_pin.sym} -380 690 0 1 {name=l35 sig_type=std_logic lab=f_ps}
-N -380 770 -380 790 {lab=vss}
-C {lab_pin.sym} -380 790 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {CWP1: the filter node's wire across the 2 x 6 MIM array and to RGP, about 400 um of 10 um metal3
-(0.03 fF/um2 + 0.08 fF/um of edge): 150 fF.} -200 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -380 880 0 0 {name=CWP2
+N -2380 570 -2380 550 {lab=f_ps}
+C {lab_pin.sym} -2380 550 0 1 {name=lp35 sig_type=std_logic lab=f_ps}
+N -2380 630 -2380 650 {lab=vss}
+C {lab_pin.sym} -2380 650 0 1 {name=lp36 sig_type=std_logic lab=vss}
+T {CWP1: the filter node across the MIM array and to RGP, about 400 um of 10 um metal3: 150 fF.} -2180 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -2380 750 0 0 {name=CWP2
 model=cparasitic
 C=100f
 spiceprefix=X
 }
-N -380 850 -380 830 {lab=vcg_ps}
-C {lab_pin.sym} -380 830 0 1 {name=l37 sig_type=std_logic lab=vcg_ps}
-N -380 910 -380 930 {lab=vss}
-C {lab_pin.sym} -380 930 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {CWP2: vcg_ps from RGP to M4's gate strap along the power stage, about 300 um of 10 um metal3: 100 fF.} -200 870 0 0 0.2 0.2 {}
+N -2380 720 -2380 700 {lab=vcg_ps}
+C {lab_pin.sym} -2380 700 0 1 {name=lp37 sig_type=std_logic lab=vcg_ps}
+N -2380 780 -2380 800 {lab=vss}
+C {lab_pin.sym} -2380 800 0 1 {name=lp38 sig_type=std_logic lab=vss}
+T {CWP2: vcg_ps from RGP to M4's gate strap, about 300 um of 10 um metal3: 100 fF.} -2180 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -2380 900 0 0 {name=CWR
+model=cparasitic
+C=60f
+spiceprefix=X
+}
+N -2380 870 -2380 850 {lab=r}
+C {lab_pin.sym} -2380 850 0 1 {name=lp39 sig_type=std_logic lab=r}
+N -2380 930 -2380 950 {lab=vss}
+C {lab_pin.sym} -2380 950 0 1 {name=lp40 sig_type=std_logic lab=vss}
+T {CWR: r from MHS through RTP to MK and MS, about 300 um of 5 um metal3: 60 fF.} -2180 860 0 0 0.2 0.2 {}
+T {Power-stage line: the clamp} -1400 -700 0 0 0.25 0.25 {}
+C {vsource.sym} -1280 -600 0 0 {name=VBRK
+value=0
+savecurrent=false
+}
+N -1280 -630 -1280 -650 {lab=sr}
+C {lab_pin.sym} -1280 -650 0 1 {name=lp41 sig_type=std_logic lab=sr}
+N -1280 -570 -1280 -550 {lab=r}
+C {lab_pin.sym} -1280 -550 0 1 {name=lp42 sig_type=std_logic lab=r}
+T {VBRK: 0 V, the clamp loop's break point for benches/clamp_loop.sp (MS's gate, high impedance, on the r side).} -1080 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1300 -450 0 0 {name=MS
+l=1.35u
+w=24u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N -1280 -480 -1280 -500 {lab=p}
+C {lab_pin.sym} -1280 -500 0 1 {name=lp43 sig_type=std_logic lab=p}
+N -1280 -420 -1280 -400 {lab=s}
+C {lab_pin.sym} -1280 -400 0 1 {name=lp44 sig_type=std_logic lab=s}
+N -1280 -450 -1190 -450 {lab=vss}
+C {lab_pin.sym} -1190 -450 0 1 {name=lp45 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1320 -450 0 0 {name=lp46 sig_type=std_logic lab=sr}
+T {MS: replica of M4 at 1.5 times M4's peak current per square (600 uA in 24u/1.35u), three times M4's length against the kit's 3 nm length error per instance; the shorter 24u/0.9u left ff_cold at 1.30 V and 28u/1.8u cost the loop's margin; 32 um2 hold vcg_ps's sigma at 4.6 mV.} -1100 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1300 -300 0 0 {name=MT
+l=1.35u
+w=26u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N -1280 -330 -1280 -350 {lab=s}
+C {lab_pin.sym} -1280 -350 0 1 {name=lp47 sig_type=std_logic lab=s}
+N -1280 -270 -1280 -250 {lab=vss}
+C {lab_pin.sym} -1280 -250 0 1 {name=lp48 sig_type=std_logic lab=vss}
+N -1280 -300 -1190 -300 {lab=vss}
+C {lab_pin.sym} -1190 -300 0 1 {name=lp49 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1320 -300 0 0 {name=lp50 sig_type=std_logic lab=vdd}
+T {MT: triode, gate on vdd: M3's knee under the replica (0.12-0.26 V), higher on slow, hot or low-supply parts. LEVEL ELEMENT: 26u; 1u wider lowers Vref about 6 mV at ff_cold and 14 mV at ff_hot.} -1100 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -1280 -150 0 0 {name=CS[1:6]
+model=cap_cmim
+w=47u
+l=47u
+m=1
+spiceprefix=X
+}
+N -1280 -180 -1280 -200 {lab=s}
+C {lab_pin.sym} -1280 -200 0 1 {name=lp51 sig_type=std_logic lab=s}
+N -1280 -120 -1280 -100 {lab=vss}
+C {lab_pin.sym} -1280 -100 0 1 {name=lp52 sig_type=std_logic lab=vss}
+T {CS: 20 pF across MT: above 25 MHz MS works undegenerated, which doubles the clamp's transconductance where the loop crosses over.} -1080 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1300 0 0 0 {name=MPS
+l=1.25u
+w=150u
+ng=15
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N -1280 -30 -1280 -50 {lab=vdd}
+C {lab_pin.sym} -1280 -50 0 1 {name=lp53 sig_type=std_logic lab=vdd}
+N -1280 30 -1280 50 {lab=p}
+C {lab_pin.sym} -1280 50 0 1 {name=lp54 sig_type=std_logic lab=p}
+N -1280 0 -1190 0 {lab=vdd}
+C {lab_pin.sym} -1190 0 0 1 {name=lp55 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1320 0 0 0 {name=lp56 sig_type=std_logic lab=p}
+T {MPS: diode of the sense current; 150u/1.25u: its pole (about 700 MHz) against its match with MPO, and 0.6-0.9 V left for MS's drain.} -1100 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1300 150 0 0 {name=MPO
+l=1.25u
+w=150u
+ng=15
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N -1280 120 -1280 100 {lab=vdd}
+C {lab_pin.sym} -1280 100 0 1 {name=lp57 sig_type=std_logic lab=vdd}
+N -1280 180 -1280 200 {lab=g}
+C {lab_pin.sym} -1280 200 0 1 {name=lp58 sig_type=std_logic lab=g}
+N -1280 150 -1190 150 {lab=vdd}
+C {lab_pin.sym} -1190 150 0 1 {name=lp59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1320 150 0 0 {name=lp60 sig_type=std_logic lab=p}
+T {MPO: the sense current 1:1 into g, against NGC/NG: g rises, and MHP closes, once the replica carries its 600 uA; 1:1 for the loop's gain and the best match.} -1100 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1300 300 0 0 {name=MPK
+l=1.25u
+w=25u
+ng=3
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N -1280 270 -1280 250 {lab=vdd}
+C {lab_pin.sym} -1280 250 0 1 {name=lp61 sig_type=std_logic lab=vdd}
+N -1280 330 -1280 350 {lab=x}
+C {lab_pin.sym} -1280 350 0 1 {name=lp62 sig_type=std_logic lab=x}
+N -1280 300 -1190 300 {lab=vdd}
+C {lab_pin.sym} -1190 300 0 1 {name=lp63 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1320 300 0 0 {name=lp64 sig_type=std_logic lab=p}
+T {MPK: a sixth of the sense current into x, against NXC/NX at 1.1 times its share: the sink engages 10 % of current above Vref.} -1100 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1300 450 0 0 {name=NGC
+l=1u
+w=480u
+ng=120
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N -1280 420 -1280 400 {lab=g}
+C {lab_pin.sym} -1280 400 0 1 {name=lp65 sig_type=std_logic lab=g}
+N -1280 480 -1280 500 {lab=ng}
+C {lab_pin.sym} -1280 500 0 1 {name=lp66 sig_type=std_logic lab=ng}
+N -1280 450 -1190 450 {lab=vss}
+C {lab_pin.sym} -1190 450 0 1 {name=lp67 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1320 450 0 0 {name=lp68 sig_type=std_logic lab=iref}
+T {NGC, NG: 120 self-cascoded units of pa_bias's reference (4u/1u over 2u/2u, 5 uA each) on its diode node: 600 uA, ahead of the trim legs.} -1100 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1300 600 0 0 {name=NG
+l=2u
+w=240u
+ng=120
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N -1280 570 -1280 550 {lab=ng}
+C {lab_pin.sym} -1280 550 0 1 {name=lp69 sig_type=std_logic lab=ng}
+N -1280 630 -1280 650 {lab=vss}
+C {lab_pin.sym} -1280 650 0 1 {name=lp70 sig_type=std_logic lab=vss}
+N -1280 600 -1190 600 {lab=vss}
+C {lab_pin.sym} -1190 600 0 1 {name=lp71 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1320 600 0 0 {name=lp72 sig_type=std_logic lab=iref}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1300 750 0 0 {name=NXC
+l=1u
+w=88u
+ng=22
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N -1280 720 -1280 700 {lab=x}
+C {lab_pin.sym} -1280 700 0 1 {name=lp73 sig_type=std_logic lab=x}
+N -1280 780 -1280 800 {lab=nx}
+C {lab_pin.sym} -1280 800 0 1 {name=lp74 sig_type=std_logic lab=nx}
+N -1280 750 -1190 750 {lab=vss}
+C {lab_pin.sym} -1190 750 0 1 {name=lp75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1320 750 0 0 {name=lp76 sig_type=std_logic lab=iref}
+T {NXC, NX: 22 units, 110 uA: holds x, and the sink, off until the sense current passes 1.1 times its value.} -1100 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1300 900 0 0 {name=NX
+l=2u
+w=44u
+ng=22
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N -1280 870 -1280 850 {lab=nx}
+C {lab_pin.sym} -1280 850 0 1 {name=lp77 sig_type=std_logic lab=nx}
+N -1280 930 -1280 950 {lab=vss}
+C {lab_pin.sym} -1280 950 0 1 {name=lp78 sig_type=std_logic lab=vss}
+N -1280 900 -1190 900 {lab=vss}
+C {lab_pin.sym} -1190 900 0 1 {name=lp79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1320 900 0 0 {name=lp80 sig_type=std_logic lab=iref}
+T {Power-stage line: sink and hold-offs} -300 -700 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 500 0 0 {name=MK
+l=0.45u
+w=100u
+ng=10
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N -180 470 -180 450 {lab=r}
+C {lab_pin.sym} -180 450 0 1 {name=lp81 sig_type=std_logic lab=r}
+N -180 530 -180 550 {lab=vss}
+C {lab_pin.sym} -180 550 0 1 {name=lp82 sig_type=std_logic lab=vss}
+N -180 500 -90 500 {lab=vss}
+C {lab_pin.sym} -90 500 0 1 {name=lp83 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -220 500 0 0 {name=lp84 sig_type=std_logic lab=x}
+T {MK: the wide sink; pulls r, and the line through RTP, down above Vref: an overshoot at start-up or a current pushed into the line.} 0 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 650 0 0 {name=MKC
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N -180 620 -180 600 {lab=kb}
+C {lab_pin.sym} -180 600 0 1 {name=lp85 sig_type=std_logic lab=kb}
+N -180 680 -180 700 {lab=vss}
+C {lab_pin.sym} -180 700 0 1 {name=lp86 sig_type=std_logic lab=vss}
+N -180 650 -90 650 {lab=vss}
+C {lab_pin.sym} -90 650 0 1 {name=lp87 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -220 650 0 0 {name=lp88 sig_type=std_logic lab=x}
+T {MKC: a fiftieth of the sink; its current, mirrored by MPB/MPBO into g, closes MHP as fast as the sink has to pull.} 0 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 800 0 0 {name=MPB
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N -180 770 -180 750 {lab=vdd}
+C {lab_pin.sym} -180 750 0 1 {name=lp89 sig_type=std_logic lab=vdd}
+N -180 830 -180 850 {lab=kb}
+C {lab_pin.sym} -180 850 0 1 {name=lp90 sig_type=std_logic lab=kb}
+N -180 800 -90 800 {lab=vdd}
+C {lab_pin.sym} -90 800 0 1 {name=lp91 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -220 800 0 0 {name=lp92 sig_type=std_logic lab=kb}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 950 0 0 {name=MPBO
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N -180 920 -180 900 {lab=vdd}
+C {lab_pin.sym} -180 900 0 1 {name=lp93 sig_type=std_logic lab=vdd}
+N -180 980 -180 1000 {lab=g}
+C {lab_pin.sym} -180 1000 0 1 {name=lp94 sig_type=std_logic lab=g}
+N -180 950 -90 950 {lab=vdd}
+C {lab_pin.sym} -90 950 0 1 {name=lp95 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -220 950 0 0 {name=lp96 sig_type=std_logic lab=kb}
+T {MPB, MPBO: 1:1; off (pA) while the sink is off.} 0 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 1100 0 0 {name=MXL
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N -180 1070 -180 1050 {lab=x}
+C {lab_pin.sym} -180 1050 0 1 {name=lp97 sig_type=std_logic lab=x}
+N -180 1130 -180 1150 {lab=vss}
+C {lab_pin.sym} -180 1150 0 1 {name=lp98 sig_type=std_logic lab=vss}
+N -180 1100 -90 1100 {lab=vss}
+C {lab_pin.sym} -90 1100 0 1 {name=lp99 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -220 1100 0 0 {name=lp100 sig_type=std_logic lab=en_b}
+T {MXL: holds x, and the sink, off with en low.} 0 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -180 1250 0 0 {name=CWG
+model=cparasitic
+C=20f
+spiceprefix=X
+}
+N -180 1220 -180 1200 {lab=g}
+C {lab_pin.sym} -180 1200 0 1 {name=lp101 sig_type=std_logic lab=g}
+N -180 1280 -180 1300 {lab=vss}
+C {lab_pin.sym} -180 1300 0 1 {name=lp102 sig_type=std_logic lab=vss}
+T {CWG: g, MHP's gate strap and the mirror drains, about 200 um of 1 um metal2: 20 fF.} 20 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -180 1400 0 0 {name=CWX
+model=cparasitic
+C=15f
+spiceprefix=X
+}
+N -180 1370 -180 1350 {lab=x}
+C {lab_pin.sym} -180 1350 0 1 {name=lp103 sig_type=std_logic lab=x}
+N -180 1430 -180 1450 {lab=vss}
+C {lab_pin.sym} -180 1450 0 1 {name=lp104 sig_type=std_logic lab=vss}
+T {CWX: x, MK's gate strap and MKC, about 150 um of 1 um metal2: 15 fF.} 20 1360 0 0 0.2 0.2 {}
 T {Driver line (vcg_drv)} 680 -620 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -520 0 0 {name=MHD
 l=0.45u
@@ -258,7 +497,7 @@ C {lab_pin.sym} 720 -470 0 1 {name=l40 sig_type=std_logic lab=tp_drv}
 N 720 -520 810 -520 {lab=vdd}
 C {lab_pin.sym} 810 -520 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 680 -520 0 0 {name=l42 sig_type=std_logic lab=en_b}
-T {MHD: head switch, 54u (6 fingers of 9u): MHP's on-resistance times 3, as the rest of the string.} 900 -550 0 0 0.2 0.2 {}
+T {MHD: head switch, 54u (6 fingers of 9u), a tenth of the string's top.} 900 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 720 -360 0 0 {name=RTD
 w=2u
 l=12.42u
@@ -272,7 +511,7 @@ N 720 -390 720 -410 {lab=tp_drv}
 C {lab_pin.sym} 720 -410 0 1 {name=l43 sig_type=std_logic lab=tp_drv}
 N 720 -330 720 -310 {lab=f_drv}
 C {lab_pin.sym} 720 -310 0 1 {name=l44 sig_type=std_logic lab=f_drv}
-T {RTD: top leg, 1.65 kohm = 3 x RTP (6.21 sq + heads). Same level/current knob as RTP, times 3.} 900 -390 0 0 0.2 0.2 {}
+T {RTD: top leg, 1.65 kohm (6.21 sq + heads): the level and current knob of the driver's line.} 900 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 720 -200 0 0 {name=RBD
 w=2.67u
 l=1u
@@ -286,7 +525,7 @@ N 720 -230 720 -250 {lab=f_drv}
 C {lab_pin.sym} 720 -250 0 1 {name=l45 sig_type=std_logic lab=f_drv}
 N 720 -170 720 -150 {lab=ft_drv}
 C {lab_pin.sym} 720 -150 0 1 {name=l46 sig_type=std_logic lab=ft_drv}
-T {RBD: bottom leg, 124 ohm = 3 x RBP (same length, a third of the width: heads scale too). Slope knob, times 3.} 900 -230 0 0 0.2 0.2 {}
+T {RBD: bottom leg, 124 ohm: the slope knob of the driver's line.} 900 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 -40 0 0 {name=MFD2
 l=0.45u
 w=40u
@@ -302,8 +541,7 @@ C {lab_pin.sym} 720 10 0 1 {name=l48 sig_type=std_logic lab=mf_drv}
 N 720 -40 810 -40 {lab=vss}
 C {lab_pin.sym} 810 -40 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 -40 0 0 {name=l50 sig_type=std_logic lab=ft_drv}
-T {MFD2, MFD1: the driver's foot, 40u at L = 0.45u each: a third of MFP*, the same current density,
-so the same Vf; the driver's M2 follows M4's rule.} 900 -60 0 0 0.2 0.2 {}
+T {MFD2, MFD1: the driver's foot, two diode-connected hv nmos of 40u at L = 0.45u: Vf follows the hv threshold.} 900 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 100 0 0 {name=MFD1
 l=0.45u
 w=40u
@@ -334,7 +572,7 @@ C {lab_pin.sym} 1520 150 0 1 {name=lzMZD2 sig_type=std_logic lab=vss}
 N 1520 100 1610 100 {lab=vss}
 C {lab_pin.sym} 1610 100 0 1 {name=lzMZD3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 100 0 0 {name=lzMZD4 sig_type=std_logic lab=en_b}
-T {MZD: as MZP.} 1500 160 0 0 0.2 0.2 {}
+T {MZD: with en low, empties the node between the diodes, which the diodes alone would only hold near 0 V.} 1500 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 720 260 0 0 {name=CBD[1:4]
 model=cap_cmim
 w=47u
@@ -346,8 +584,7 @@ N 720 230 720 210 {lab=f_drv}
 C {lab_pin.sym} 720 210 0 1 {name=l55 sig_type=std_logic lab=f_drv}
 N 720 290 720 310 {lab=vss}
 C {lab_pin.sym} 720 310 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {CBD: RF bypass, 4 x 3.3 pF = 13.3 pF: 2.5 ohm at 4.8 GHz, within 3 ohm at every cap corner.
-A third of CBP with a three times higher Rs: the same tau.} 900 230 0 0 0.2 0.2 {}
+T {CBD: RF bypass, 4 x 3.3 pF = 13.3 pF: 2.5 ohm at 4.8 GHz, within 3 ohm at every cap corner.} 900 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 420 0 0 {name=MLD
 l=0.45u
 w=10u
@@ -363,7 +600,7 @@ C {lab_pin.sym} 720 470 0 1 {name=l58 sig_type=std_logic lab=vss}
 N 720 420 810 420 {lab=vss}
 C {lab_pin.sym} 810 420 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 420 0 0 {name=l60 sig_type=std_logic lab=en_b}
-T {MLD: pull-down with en low (DR7), as MLP.} 900 400 0 0 0.2 0.2 {}
+T {MLD: pulls the driver's line to vss with en low.} 900 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 720 580 0 0 {name=RGD
 w=40u
 l=0.52u

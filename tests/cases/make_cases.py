@@ -76,6 +76,7 @@ def supply_mean(a1):
 
 # node waveforms of the stress scan: V = D + R * |A1| * cos(theta)
 NODE_WAVES = {
+    "vss": (0.0, 0.0),
     "rfin": (0.0, 0.05),
     "xdut.xdrv.mid": (0.70, -0.08),
     "xdut.dd": (1.90, -0.60),
@@ -98,22 +99,23 @@ NODE_WAVES = {
 }
 
 # The expected mapping of the tiny netlist: hierarchical instance -> model and
-# terminal nodes (ground is '0').
+# terminal nodes. The top's vss port is the bench node vss (the chip sits in its package);
+# a net on gnd or 0 is ground, '0'.
 EXPECTED_DEVICES = {
-    "xdut.xdrv.xm1": ("sg13_lv_nmos", ["xdut.xdrv.mid", "rfin", "0", "0"]),
-    "xdut.xdrv.xm2": ("sg13_hv_nmos", ["xdut.dd", "xdut.vcgd", "xdut.xdrv.mid", "0"]),
-    "xdut.xps.xm3[1]": ("sg13_lv_nmos", ["xdut.xps.mid", "xdut.gps", "0", "0"]),
-    "xdut.xps.xm3[2]": ("sg13_lv_nmos", ["xdut.xps.mid", "xdut.gps", "0", "0"]),
-    "xdut.xps.xm4": ("sg13_hv_nmos", ["xdut.dps", "xdut.vcgp", "xdut.xps.mid", "0"]),
-    "xdut.xps.xrg": ("rppd", ["xdut.rg", "xdut.gps", "0"]),
-    "xdut.xps.xrep.xmr1": ("sg13_lv_nmos", ["xdut.xps.xrep.rmid", "xdut.rg", "0", "0"]),
+    "xdut.xdrv.xm1": ("sg13_lv_nmos", ["xdut.xdrv.mid", "rfin", "vss", "vss"]),
+    "xdut.xdrv.xm2": ("sg13_hv_nmos", ["xdut.dd", "xdut.vcgd", "xdut.xdrv.mid", "vss"]),
+    "xdut.xps.xm3[1]": ("sg13_lv_nmos", ["xdut.xps.mid", "xdut.gps", "vss", "vss"]),
+    "xdut.xps.xm3[2]": ("sg13_lv_nmos", ["xdut.xps.mid", "xdut.gps", "vss", "vss"]),
+    "xdut.xps.xm4": ("sg13_hv_nmos", ["xdut.dps", "xdut.vcgp", "xdut.xps.mid", "vss"]),
+    "xdut.xps.xrg": ("rppd", ["xdut.rg", "xdut.gps", "vss"]),
+    "xdut.xps.xrep.xmr1": ("sg13_lv_nmos", ["xdut.xps.xrep.rmid", "xdut.rg", "vss", "vss"]),
     "xdut.xps.xrep.xmr2": ("sg13_hv_nmos", ["xdut.rd", "xdut.vcgp", "xdut.xps.xrep.rmid",
-                                            "0"]),
+                                            "vss"]),
     "xdut.xbias.xmp1": ("sg13_hv_pmos", ["xdut.xbias.nd", "xdut.xbias.nd", "vdd", "vdd"]),
-    "xdut.xbias.xmir": ("sg13_lv_nmos", ["iref", "iref", "0", "0"]),
-    "xdut.xbias.xmt[0]": ("sg13_hv_nmos", ["xdut.xbias.nd", "t0", "0", "0"]),
-    "xdut.xbias.xrb": ("rppd", ["xdut.rg", "xdut.vgd", "0"]),
-    "xdut.xbias.xcb": ("cap_cmim", ["xdut.vgd", "0"]),
+    "xdut.xbias.xmir": ("sg13_lv_nmos", ["iref", "iref", "vss", "vss"]),
+    "xdut.xbias.xmt[0]": ("sg13_hv_nmos", ["xdut.xbias.nd", "t0", "vss", "0"]),
+    "xdut.xbias.xrb": ("rppd", ["xdut.rg", "xdut.vgd", "vss"]),
+    "xdut.xbias.xcb": ("cap_cmim", ["xdut.vgd", "vss"]),
     "xdut.xcg.xr1": ("rppd", ["vdd", "xdut.xcg.top", "0"]),
     "xdut.xcg.xr2": ("rppd", ["xdut.xcg.top", "xdut.vcgp", "0"]),
     "xdut.xcg.xr3": ("rppd", ["xdut.xcg.top", "xdut.vcgd", "0"]),

@@ -3,9 +3,12 @@
 Piaro is a 4.8 GHz two-stage cascode class-AB power amplifier on IHP SG13G2 for the transmitter of
 an industrial wireless sensor chip: one supply of 1.7 to 2.1 V, -40 to 105 C, at least 13 dBm of
 output 1 dB compression into 50 ohm at every corner. Its common-source gates are set by a replica
-bias (1/11 of the power stage, with trim), its cascode gates by supply-tracking rppd strings on a
-foot of two diode-connected hv nmos (pa_cgdiv), and the power stage's drain has a series 2f0 short
-and a parallel 3f0 open.
+bias (1/11 of the power stage, with trim), its cascode gates by supply-tracking rppd strings
+(pa_cgdiv: the power stage's at 0.965 vdd with a one-sided clamp to a replica of M4 at its peak
+current, which keeps the drain's peak under the hv limit at 2.1 V; the driver's on a two-diode
+foot), and the power stage's drain has a series 2f0 short and a parallel 3f0 tank. Every bench
+places the chip in its package (`spice/package.spice`): bond wires on every pin and two grounds,
+vss and vss_ps, on 4 and 8 downbonds to the paddle.
 
 The whole amplifier is transistors, every row of the specification measured by a bench at every
 corner. The power stage is drawn (Magic Tcl), and the sign-off simulates its extraction with its
@@ -14,16 +17,17 @@ transistors at each corner and judged against them. The datasheet, `doc/datashee
 user's first page: pins, conditions, every row at every corner, the curves, the trim table.
 
 ```
-            vdd ─┬──────────────┬──────────────────────────┬───────────────┐   (80 pF + 60 pF/1 ohm to vss)
+            vdd ─┬──────────────┬──────────────────────────┬───────────────┐   (80 pF + 60 pF/1 ohm to vss_ps)
                  │       vddd ─ Ld (interstage)             Lsh (drain shunt, tuning + DC feed)
  rfin ─[match_in]─┤M1 lv CS├─[M2 hv CG]─┬─[interstage]─┤M3 lv CS├─[M4 hv CG]─┬─[3f0 tank L3||C3]─[L-match]─ rfout
-                 │  pa_driver           │                │  pa_power (+ replica) │   [2f0 trap L2+C2 to vss]
+                 │  pa_driver           │                │  pa_power (+ replica) │   [2f0 trap L2+C2 to vss_ps]
         vg_drv ──┘        vcg_drv       │       vg_ps ───┘        vcg_ps       │
  iref ─[pa_bias: reference mirror, trim t2..t0, en, replica loop, Rb/Cb]── vg_drv, vg_ps
- vdd ──[pa_cgdiv: rppd strings on two-diode hv feet, en switches, RF bypass]── vcg_drv, vcg_ps
+ vdd ──[pa_cgdiv: rppd strings, the clamp on vcg_ps, en switches, RF bypass]── vcg_drv, vcg_ps
+ grounds: vss (input match, M1, bias, divider), vss_ps (the rest from the driver's drain on)
 ```
 
-`.subckt piaro vdd vss rfin rfout iref en t2 t1 t0`: iref takes 100 uA from a source at the supply;
+`.subckt piaro vdd vss vss_ps rfin rfout iref en t2 t1 t0`: iref takes 100 uA from a source at the supply;
 en is a CMOS level (low turns everything off); t2 t1 t0 trim the bias, mid-code 100 untrimmed.
 
 ## Blocks
@@ -32,9 +36,10 @@ en is a CMOS level (low turns everything off); t2 t1 t0 trim the bias, mid-code 
 |---|---|---|
 | pa_power | M3: 22 separately instanced sg13_lv_nmos units of 80u/0.13u (16 fingers), 1760u; M4: sg13_hv_nmos 200u/0.45u (10 fingers of 20u), m = 22, 4400u; replica: 2 M3 units under 2 M4 units (N = 11, 2.73 mA at Iq = 30 mA) | `xschem/pa_power.sch`; drawn in `layout/pa_power.tcl`, straps in `spice/pa_power_straps.spice` |
 | pa_driver | M1: 5 of the same 80u units (400u); M2: sg13_hv_nmos 200u/0.45u, m = 5; Iq 6.8 mA | `xschem/pa_driver.sch` |
-| pa_bias | all hv: self-cascoded nmos reference from iref with 16 + 4/2/1 trim legs, pmos mirror into rd, folded pmos common gate from rd to rg, 10 pF at rg, an rppd Rb of about 2 kohm to each CS gate | `xschem/pa_bias.sch` |
-| pa_cgdiv | all hv: one string a stage from vdd through a pmos head switch, Rt, the line, Rb, to two diode-connected hv nmos in series (power stage: Rt 550 ohm, Rb 41 ohm, foot 120u/0.45u each; driver: R times 3, widths over 3); vcg_ps 1.59-1.70 V over the corners; 40 pF and 1 ohm on the power stage's line, 13 pF and 5 ohm on the driver's; en low pulls both lines to vss | `xschem/pa_cgdiv.sch` |
-| networks | input high-pass L-section (Cin 4.7 pF, Lin 1.4 nH) with a 140 ohm gate shunt; interstage Ld 0.56 nH from the driver's own supply (3 ohm, 40 pF), Cc 2.5 pF, 300 ohm + 2.8 pF damping; termination Lsh 0.25 nH, trap L2 0.15 nH, tank L3 0.15 nH, C2 and C3 on their formulas; L-match Lm 0.55 nH, Cp 0.8 pF; drain load 11.7-14.3 ohm (|Zd| at f0, pa_ac); 80 pF and 60 pF/1 ohm from vdd to vss | `spice/networks.spice`, `spice/piaro.spice` |
+| pa_bias | all hv: self-cascoded nmos reference from iref with 16 + 4/2/1 trim legs, pmos mirror into rd, folded pmos common gate from rd to rg, 10 pF at rg, an rppd Rb of about 2 kohm to each CS gate; a start-up hold that keeps rg (and vg_ps) at vss until vcg_ps is up | `xschem/pa_bias.sch` |
+| pa_cgdiv | all hv: power stage's line a string from vdd (pass, en switch, Rt 50 ohm, Rb 2.6 kohm: 0.965 vdd) with a one-sided clamp (a replica of M4 at M4's current per square on a triode knee, fed a copy of the reference ahead of the trim legs, throttling the pass, and a wide sink above it); driver's line a string on two diode-connected hv nmos; vcg_ps 1.40 V (ff_cold), 1.65 V (tt, ff_hot), 1.64 V (the 1.7 V corners, clamp idle); 40 pF to vss_ps and 1 ohm on the power stage's line, 13 pF and 5 ohm on the driver's; en low pulls both lines, the clamp and the feet to vss | `xschem/pa_cgdiv.sch` |
+| networks | input high-pass L-section (Cin 1.7 pF, Lin 1.1 nH, with the rfin bond wire) with a 140 ohm rppd gate shunt; interstage Ld 0.56 nH from the driver's own supply (3 ohm rsil, 40 pF), Cc 2.5 pF, 300 ohm rppd + 2.8 pF damping; termination Lsh 0.33 nH, trap L2 0.3 nH, tank L3 0.15 nH, C2 and C3 on their formulas; L-match Lm 0.55 nH, Cp 0.8 pF, Cb 1.53 pF (with the rfout bond wire); 80 pF and 60 pF through 1 ohm rsil from vdd to vss_ps; coils are lumped Q = 10 models | `spice/networks.spice`, `spice/piaro.spice` |
+| package | bond wire 0.5 nH and 0.1 ohm on every pin; downbonds 0.3 nH and 0.05 ohm each, 4 on vss and 8 on vss_ps, to the paddle (the board's ground) | `spice/package.spice` |
 
 ## Results (extracted power stage, CI run)
 

@@ -20,7 +20,8 @@ Runs named below:
 A two-stage cascode class-AB power amplifier for the 4.8 GHz transmitter of an industrial sensor
 chip: an sg13_lv common-source stage under an sg13_hv common gate in each stage, a replica bias
 (1/11 of the power stage) that sets both common-source gates, supply-tracking cascode gates from
-rppd strings on diode-connected hv feet, a series 2f0 short and a parallel 3f0 tank at the power
+rppd strings (the power stage's clamped to a replica of M4 at its peak current, so that its drain
+stays under the hv limit at 2.1 V), a series 2f0 short and a parallel 3f0 tank at the power
 stage's drain, and an L-match to 50 ohm. One supply, no logic: enable and three bias-trim bits are
 pins.
 
@@ -34,13 +35,50 @@ pins.
 
 | pin | function |
 |---|---|
-| vdd | supply, 1.7 to 2.1 V; the benches feed it through 0.5 nH and 0.1 ohm (a bond wire); on chip 80 pF and 60 pF through 1 ohm to vss, and the driver's own supply behind 3 ohm with 40 pF |
-| vss | ground |
-| rfin | RF input, 50 ohm, AC coupled (4.7 pF) |
-| rfout | RF output into 50 ohm, AC coupled (5 pF) |
+| vdd | supply, 1.7 to 2.1 V; on chip 80 pF and 60 pF through 1 ohm to vss_ps, and the driver's own supply behind 3 ohm with 40 pF |
+| vss | ground of the input match, the driver's common-source device, the bias and the divider (4 downbonds) |
+| vss_ps | ground of the power stage, its termination, the L-match's shunt, the interstage damping and the bypasses (8 downbonds); the load's return |
+| rfin | RF input, 50 ohm through its bond wire, AC coupled (1.7 pF) |
+| rfout | RF output into 50 ohm through its bond wire, AC coupled (1.53 pF) |
 | iref | bias reference: 100 uA into the pin from a current source at vdd |
 | en | enable, a CMOS level at vdd: high on; low turns the bias, both cascode gates and the reference off |
 | t2 t1 t0 | bias trim, CMOS levels at vdd; code 100 (t2 high) is mid-code, untrimmed |
+
+## Integration
+
+The chip is simulated in its package in every bench (`spice/package.spice`); the figures of this
+sheet hold for that package and no other.
+
+| part | model | who supplies it |
+|---|---|---|
+| bond wires | 0.5 nH and 0.1 ohm a pad, on vdd, rfin, rfout, iref, en, t2, t1, t0 | the package; the RF pins' wires are absorbed into the on-chip matches |
+| downbonds | 0.3 nH and 0.05 ohm each, 4 from vss and 8 from vss_ps to the exposed paddle (12 in all), no mutual coupling | the package |
+| paddle | the board's ground, the ports' and the sources' (ideal) | the board: a solid ground under the paddle with vias |
+| substrate between vss and vss_ps | 100 ohm, an estimate | not extracted |
+| coils Lin, Ld, Lsh, L2, L3, Lm | lumped, Q = 10 at f0 (the same series R carries the DC) | not drawn: no kit inductor is used; the user's coil must meet the value and Q |
+| capacitors and resistors | the kit's cap_cmim, rppd and rsil, with their corners | drawn with the chip (only pa_power is drawn today) |
+| supply source, iref | vdd from an ideal source at the board; iref 100 uA from a current source at vdd | the user |
+
+What is drawn: the power stage pa_power (with its replica); the other cells are schematics with
+estimated wire loads. Keep vss and vss_ps apart up to the paddle: with the power stage's
+cascode-gate bypass on vss the amplifier oscillates in this package (design notes, "The chip in its
+package"). With every ground wire's inductance doubled Mu stays above 1 at every corner; the gain
+falls 1.0-1.6 dB and S11 rises to -7.6 dB at ff_cold.
+
+## Absolute maximum ratings
+
+Only what was simulated is rated; nothing above these values was run.
+
+| quantity | rating | basis |
+|---|---|---|
+| supply vdd | 2.1 V | the specification's highest supply; at it the stress rows hold with the drive at the 1 dB point (CI run) |
+| RF input | the drive at the 1 dB point at the corner | pa_sweep scans the stress at the first step at or past compression; deeper drive is not scanned |
+| en, t2, t1, t0 | 0 V to vdd | CMOS levels into hv gates |
+| iref | 100 uA into the pin | the bias is designed and simulated at this current only |
+| load | 50 ohm | no mismatched load was simulated |
+| temperature | -40 to 105 C | the specification's range |
+| largest voltage across an sg13_hv device | 3.6 V | the specification's stress limit |
+| largest voltage across an sg13_lv device | 1.5 V | the specification's stress limit |
 
 ## Operating conditions
 
