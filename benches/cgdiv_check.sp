@@ -1,6 +1,6 @@
 * cgdiv_check: pa_cgdiv driving the cascode gates of pa_power and pa_driver, referenced to pa_bias (schematic)
 * pa_bias closes the replica loop through pa_power and supplies the reference diode node iref that the
-* clamp copies; its start-up hold senses vcg_ps. en low, high at 200 ns, low again at 1.3 us.
+* clamp copies; its start-up hold senses vcg_ps. en low, high at 100 ns, low again at 0.7 us.
 * Figures at the operating point (en high): vcg_ps_v, vcg_drv_v; i_cell_ma (the cell's whole supply
 * current), i_string_ma (the power stage's string, RBP), i_sink_ma (the clamp's sink MK), i_pass_ma;
 * clamp_on (1 when the clamp holds the line at Vref, 0 when the line is the string's); vg_ps_v, M3's gate
@@ -12,7 +12,7 @@
 * from 0 V), tau_ps_ns (63 %), off_ns (both lines under 50 mV after en falls), voff_mv and vnode_off_mv
 * (lines and inner nodes with en low), idd_off_ua (the cell with en low); m3_vgd_max_v, m3_vgs_max_v,
 * rep_vgd_max_v, m1_vgd_max_v: the lv devices' largest gate-to-drain and gate-to-source voltage from
-* en's edge to 1.2 us (the start-up hold keeps them under 1.5 V).
+* en's edge to 0.6 us (the start-up hold keeps them under 1.5 V).
 * No .temp line: ngspice keeps the last one. By hand: edit the .lib lines and vdd, add .temp, and run
 * from benches/ beside a copy of the kit's .spiceinit: PDK=ihp-sg13g2 ngspice -b cgdiv_check.sp
 .param vdd=1.9
@@ -28,8 +28,8 @@
 * the cell on a supply of its own (its current), the bias and the stages' drains on another
 Vdiv vdd 0 {vdd} ac 0
 Vbias vb 0 {vdd}
-* en: the dc value (high) for op, dc and ac; the pwl (low, high at 200 ns, low at 1.3 us) for tran
-Ven en 0 dc {vdd} pwl(0 0 200n 0 201n {vdd} 1.3u {vdd} 1.301u 0)
+* en: the dc value (high) for op, dc and ac; the pwl (low, high at 100 ns, low at 0.7 us) for tran
+Ven en 0 dc {vdd} pwl(0 0 100n 0 101n {vdd} 0.7u {vdd} 0.701u 0)
 Iref vb iref 100u
 * trim at mid-code 100
 Vt2 t2 0 {vdd}
@@ -70,35 +70,35 @@ let vbrk_th = vecmin(sw*down + 2.5*(1 - down))
 let clamp_reach = vecmax(down)
 let vref_v = (rlev + vbrk_th)*f0/r0
 print vref_v clamp_reach
-tran 0.1n 1.5u 0 1n
-let ten = 200.5e-9
-meas tran idd_off find i(Vdiv) at=190n
-meas tran vps find v(vcg_ps) at=1.2u
-meas tran vdr find v(vcg_drv) at=1.2u
+tran 0.1n 0.9u 0 1n
+let ten = 100.5e-9
+meas tran idd_off find i(Vdiv) at=90n
+meas tran vps find v(vcg_ps) at=0.6u
+meas tran vdr find v(vcg_drv) at=0.6u
 meas tran t63_ps when v(vcg_ps)=0.632*vps rise=1
-let late = (time gt ten) * (time lt 1.25e-6)
+let late = (time gt ten) * (time lt 0.65e-6)
 let out_ps = abs(v(vcg_ps)/vps - 1) gt 0.01
 let out_dr = abs(v(vcg_drv)/vdr - 1) gt 0.01
 let idd_off_ua = -idd_off*1e6
 let tau_ps_ns = (t63_ps - ten)*1e9
 let settle_ps_ns = (vecmax(time*late*out_ps) - ten)*1e9
 let settle_drv_ns = (vecmax(time*late*out_dr) - ten)*1e9
-meas tran t50_ps when v(vcg_ps)=50m fall=1 from=1.3u
-meas tran t50_dr when v(vcg_drv)=50m fall=1 from=1.3u
-meas tran voff_ps max v(vcg_ps) from=100n to=200n
-meas tran voff_dr max v(vcg_drv) from=100n to=200n
-meas tran voff2_ps find v(vcg_ps) at=1.5u
-meas tran voff2_dr find v(vcg_drv) at=1.5u
-let off_ns = (max(t50_ps, t50_dr) - 1.3005e-6)*1e9
+meas tran t50_ps when v(vcg_ps)=50m fall=1 from=0.7u
+meas tran t50_dr when v(vcg_drv)=50m fall=1 from=0.7u
+meas tran voff_ps max v(vcg_ps) from=50n to=100n
+meas tran voff_dr max v(vcg_drv) from=50n to=100n
+meas tran voff2_ps find v(vcg_ps) at=0.9u
+meas tran voff2_dr find v(vcg_drv) at=0.9u
+let off_ns = (max(t50_ps, t50_dr) - 0.7005e-6)*1e9
 let voff_mv = max(max(voff_ps, voff_dr), max(voff2_ps, voff2_dr))*1e3
-* inner nodes with en low: before en rises, and 200 ns after it falls
-let early = (time gt 100e-9) * (time lt 200e-9)
-let last = time gt 1.49e-6
+* inner nodes with en low: before en rises, and 190 ns after it falls
+let early = (time gt 50e-9) * (time lt 100e-9)
+let last = time gt 0.89e-6
 let inner_ps = max(max(abs(v(xdut.r)), abs(v(xdut.s))), max(abs(v(xdut.g)), abs(v(xdut.x))))
 let inner_dr = max(max(abs(v(xdut.tp_drv)), abs(v(xdut.ft_drv))), abs(v(xdut.mf_drv)))
 let vnode_off_mv = vecmax(max(inner_ps, inner_dr)*(early + last))*1e3
 * lv devices during the start-up: M3 and the replica in pa_power, M1 in pa_driver
-let edge = (time gt 200e-9) * (time lt 1.2e-6)
+let edge = (time gt 100e-9) * (time lt 0.6e-6)
 let m3_vgd_max_v = vecmax(abs(v(g3) - v(xps.mid))*edge)
 let m3_vgs_max_v = vecmax(abs(v(g3))*edge)
 let rep_vgd_max_v = vecmax(abs(v(rg) - v(xps.rmid))*edge)

@@ -20,6 +20,15 @@ ROWS = OrderedDict([
     ("s11", "S11, dB (<= -10, stretch)"), ("bias_pm", "bias loop PM, deg (>= 45, own row)"),
     ("vdd_rf", "f0 on the chip's vdd at OP1dB, V (<= 0.1, own row)"),
     ("z2f0", "drain impedance at 2f0, ohm (<= 3, own row)"),
+    ("mu_band", "least Mu 2-8 GHz (>= 1.05, own row)"),
+    ("clamp_pm", "clamp loop PM, deg (>= 45, own row; 180: no crossover)"),
+    ("vcg_tau", "vcg_ps 63 % from 0 V after en, ns (<= 20, own row)"),
+    ("vcg_settle", "vcg_ps within 1 % after en, ns (<= 20, own row)"),
+    ("vcg_mismatch", "vcg_ps, 30 mismatch samples, V (sigma <= 0.005, own row)"),
+    ("vcg_zrf", "vcg_ps line at 4.8 GHz, ohm (<= 1, own row)"),
+    ("startup_lv", "M3 gate-drain at start-up, V (<= 1.5, own row)"),
+    ("model_op1db", "model's OP1dB against the transistors', dB (<= 1; model)"),
+    ("acpr", "ACPR at 3 dB back-off, dBc (<= -30, stretch; model)"),
 ])
 
 

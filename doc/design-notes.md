@@ -9,7 +9,11 @@ that made it:
   30 mismatch samples), made by `.ci/run` on a clean clone;
 - "signoff sim BENCH --corner C": one bench of `signoff/piaro.toml` at one corner;
 - `make study`: `signoff sim study/study.toml ps_study --corner C`, the power stage alone with its
-  drain network and a stepped load; `cgdiv_study` is the divider alone in the same file;
+  drain network (first with a stepped load and ideal grounds, now in its package with the
+  cascode-gate line: "The power-stage study in the package"); `cgdiv_study` is the divider alone
+  and `clamp_study` the clamp's threshold alone in the same file;
+- `study/package.toml` (gnd_sp, gnd_sweep, load_ac): the sign-off's pa_sp, pa_sweep and pa_ac with
+  the package's downbond counts, ground wires, substrate and networks as parameters;
 - cgdiv_check: `benches/cgdiv_check.sp`, pa_cgdiv driving the gates of both stages, at the corner;
 - `make lvs`, `make pex`: `signoff run signoff/pa_power.toml` (drc and lvs, pex) of the drawn
   power stage.
@@ -129,8 +133,9 @@ active gain's; the damping tracks neither temperature nor process.
 ## Power-stage sizing study
 
 The power stage alone, at its corners, over M3, M4, the load line and the cascode-gate voltage
-(DR13, DR14, DR15, DR20). Schematic, `make study`; M3 and M4 are written there as units of 40u of
-M3 with W4U of M4 above each, in one instance with m.
+(DR13, DR14, DR15, DR20). Schematic, `make study` on the deck's first version, where M3 and M4 were
+units of 40u of M3 with W4U of M4 above each, in one instance with m, with ideal grounds and a
+stepped load.
 
 - **Drain capacitance.** Cd = 0.2 pF + 0.36 fF per um of M4 (measured). Lsh and L2 follow it, and
   the Q = 10 shunt's loss grows with R*Cd (DR20).
@@ -152,7 +157,9 @@ stage, so PAE at ss_hot is estimated at about 19 % (marginal); hv stress at ff_c
 
 ## Cascode-gate divider (pa_cgdiv)
 
-Each stage's line is an rppd string from vdd (hv pmos head switch, Rt, the line, Rb) on a foot of
+The first design, kept here as it was built; the power stage's line has since become a string at
+0.965 vdd with a clamp ("The clamp on the power stage's cascode gate"), the driver's line is
+unchanged. Each stage's line is an rppd string from vdd (hv pmos head switch, Rt, the line, Rb) on a foot of
 two diode-connected hv nmos (120u/0.45u each on the power stage's string, a third on the
 driver's): vcg = Vf + k (vdd - Vf). Power stage's string: Rt 550 ohm, Rb 41 ohm. vcg_ps is
 1.674 V at tt, 1.594 V at ss_hot, 1.659 V at ss_cold, 1.700 V at ff_cold and 1.628 V at ff_hot
@@ -474,6 +481,172 @@ ss_hot,ss_cold,ff_cold,ff_hot -j 4`; the CI run gives the figures that stand, RE
     ACPR against back-off at tt (`make acpr-backoff CORNER=tt`): -19.9 dBc at 0 dB, -31.4 at 2 dB,
     -33.7 at 3 dB, -34.6 at 6 dB, -37.0 at 10 dB: past 3 dB of back-off the floor is the phase's
     slope at low drive, where the steps hold no point between -30 and -12 dBm.
+
+## The chip in its package
+
+Every bench places the chip in one package model, `spice/package.spice`: vdd, rfin, rfout, iref,
+en and the trim pins each through a bond wire of 0.5 nH and 0.1 ohm; the two grounds each through
+0.3 nH and 0.05 ohm downbonds to the exposed paddle, N in parallel as L/N, 4 on vss and 8 on
+vss_ps (12 in all); the paddle is node 0, the board's ground, the ports' and the sources'. The
+grounds split at the driver's cascode drain: vss carries the input match, M1's source, the bias
+and the divider (their DC, 10-15 mA); vss_ps the driver's supply bypass, the interstage damping,
+vg_ps's feed capacitor, M3's source, the termination, the L-match's shunt, the main bypass and the
+power stage's cascode-gate bypass. Between them RSUB, 100 ohm, an estimate of the substrate
+between the two ground nets' ties (not extracted). The RF pins' wires are absorbed into the
+matches: the input L-section now Cin 1.7 pF and Lin 1.1 nH, the L-match's DC block Cb 1.53 pF
+against the rfout wire. The figures below are extracted (pa_power drawn and extracted, the other
+cells schematic), from `signoff sim` of the named bench on the working tree at the corner, or from
+the study decks of `study/package.toml` (gnd_sp, gnd_sweep, load_ac: the sign-off's benches with
+the package's counts, the ground wires, the substrate and the networks as parameters).
+
+37. **Unstable in the package with the power stage's cascode-gate bypass on vss: Mu -0.85 at 4.6
+    GHz at ff_cold, S11 above 0 dB** (gnd_sp, 4 + 8 downbonds). With the ground wires at zero
+    (lgnd = 0) Mu is 1.012; with vss's downbonds at 1000 (their inductance gone) it is stable too,
+    so the loop runs through vss's wires. Cause: M4's gate is grounded for RF by the 40 pF line
+    bypass, which returned on vss, while M4's source (through M3) and the load return on vss_ps:
+    vss's wires then sit in series with M4's gate, and a common-gate stage with an inductive gate
+    shows a negative input resistance. Fix: the power stage's line bypass returns on vss_ps
+    (pa_cgdiv's port vss_ps): stable at every corner, Mu at least 1.012 at 0.5 GHz and mu_band at
+    least 1.115.
+38. **The doubled-ground record** (gnd_sp, every ground wire's inductance doubled, lgnd = 2, the
+    design as committed): Mu falls least of all: mu_min 1.0148 to 1.0141 at tt, 1.0171 to 1.0162 at ss_hot,
+    1.0120 to 1.0117 at ss_cold, 1.0124 to 1.0120 at ff_cold and 1.0173 to 1.0164 at ff_hot, each
+    at 0.5-0.6 GHz, the lower end of the band, where the lossy output network holds it; mu_band
+    (2-8 GHz) stays at least 1.134 (ff_cold), unchanged to the third digit. The ground wires are
+    degenerative: S21 falls 1.0-1.6 dB (22.04 to 20.81 dB at tt, 18.78 to 17.80 at ss_hot, 23.20
+    to 21.80 at ss_cold, 24.80 to 23.18 at ff_cold, 19.81 to 18.80 at ff_hot), and S11 rises most
+    at the cold corners (ff_cold -10.13 to -7.58 dB, ss_cold -12.08 to -9.75 dB). With the
+    nominal wires the S11 stretch row keeps 0.13 dB of margin at ff_cold.
+39. **The ground wires cost 0.8 dB of OP1dB and 1.5 points of PAE at ss_hot** (gnd_sweep against
+    the same deck with either ground ideal). Cause: the driver's channel current returns on vss
+    while its load current closes through vss_ps, so it crosses the split through L_vss + L_ps;
+    either ground ideal removes the loss. Other counts do not help: 6 + 6 and 5 + 7 no better, 2
+    on vss much worse. It stays as the package's cost; the termination below won it back.
+40. **PAE at ss_hot fell to 16.7 % in the package** (gnd_sweep, the old termination Lsh 0.25 nH,
+    L2 0.15 nH, vcg_ps forced to the string's 1.594 V; 17.33 % at 1.65 V). Cause: the 2f0 trap,
+    capacitive at f0, and Lsh's loss at the drain (Lsh carries the drain's circulating current).
+    Fix: Lsh 0.33 nH and L2 0.3 nH: the trap less capacitive at f0 and less current in Lsh; PAE
+    19.64 % at ss_hot with vcg_ps at 1.65 V, the output network's loss 1.55 dB (was 1.96 dB: 0.41
+    dB less, where the budget asked for no more than 0.1 dB added). The trade is the 3f0 open
+    (note 41).
+41. **The 3f0 voltage is too small and off its phase: V3/V1 0.04-0.06 at 104-128 degrees** (pa_ac
+    and pa_sweep at the five corners; the target is 0.1-0.3 within 30 degrees of 180). With the
+    old termination ff_cold read 0.127 at 148 degrees and ss_hot 0.084 at 141. Cause: with L2 at
+    0.3 nH the trap no longer resonates the drain with Lsh at 3f0; |Zd(3f0)| is 8.8-12.4 ohm at
+    about -70 degrees (capacitive). Fix: none taken. A tank that restores the 3f0 open at both cap
+    corners needs the old L2, which costs the 2.9 points of PAE at ss_hot of note 40; the peak
+    stays under the hv limit by the clamp instead (below). The target stays open on the review
+    table.
+42. **The drain's load rises at the cap corner** (load_ac: |Zd| at f0 11.2 ohm at ss_hot against
+    14.5 ohm at ss_hot_bcs, the same transistors with bcs passives). Attempt 1: Cb 0.6-1.0 pF
+    flattens it only a little. Attempt 2: L2 0.25 nH and Lsh 0.22 nH flatten it but cost 0.13-0.2
+    dB of output-network loss, over the 0.1 dB allowed. Not taken: the window at ff_cold is set by
+    the clamp (note 44), which follows M4's capability rather than the load.
+43. **HD2 at ff_cold, -35.3 dBc with the new termination** (pa_sweep, limit -30 dBc): the 2f0 trap
+    with L2 0.3 nH still shorts 2f0 (|Zd(2f0)| 0.95-2.10 ohm, row z2f0 met), with less margin.
+    {HD2}
+
+Kit resistors. Rin and Rdmp are rppd and the driver's supply resistor (3 ohm) and the bypass's
+damping (1 ohm) rsil, through two wrappers in `spice/networks.spice` (rpoly, rsilr) that size the
+length for the resistance at typ and carry an ammeter for the loss figures; their corners follow
+the res corner.
+
+## The power-stage study in the package
+
+`make study` (`signoff sim study/study.toml ps_study`), schematic pa_power through its straps in
+the package (8 downbonds on vss_ps, the vdd and rfout wires, the final termination and L-match),
+the cascode-gate line as built (the divider's Thevenin resistance, 40 pF, the 1 ohm series rppd;
+|Z| at M4's gate 1.43 ohm at f0 with the strap), vcg_ps stepped, driven in 0.5 dB steps past the
+stage's 2 dB point (the amplifier's own 1 dB point, since the amplifier expands about 1 dB first).
+Figures at that point: Pout, the PAE estimate (the driver's 12 mA and 20 dB of gain assumed), the
+stage's DC, the drain's f0 swing V1 and peak, V3/V1 and its phase (180 flattens the peak). Run on
+the deck of commit e540a5d, `make study CORNER=tt,ss_hot,ss_cold,ff_cold,ff_hot AT="vcg=1.25,...,1.7"`:
+
+| corner | vcg_ps V | Pout dBm | PAE % | Ips mA | V1 V | peak V | V3/V1 | phase deg |
+|---|---|---|---|---|---|---|---|---|
+| ff_cold | 1.30 | 14.10 | 16.39 | 59.2 | 1.161 | 3.198 | 0.005 | 87 |
+| ff_cold | 1.35 | 15.17 | 19.29 | 65.7 | 1.308 | 3.333 | 0.006 | 150 |
+| ff_cold | 1.40 | 16.09 | 22.07 | 72.2 | 1.425 | 3.439 | 0.012 | 151 |
+| ff_cold | 1.45 | 16.80 | 24.31 | 78.1 | 1.564 | 3.546 | 0.031 | 150 |
+| ff_cold | 1.70 | 18.07 | 27.06 | 97.0 | 1.789 | 3.751 | 0.120 | 130 |
+| ff_hot | 1.45 | 15.13 | 17.93 | 71.1 | 1.221 | 3.224 | 0.018 | 150 |
+| ff_hot | 1.55 | 16.29 | 20.93 | 81.3 | 1.383 | 3.352 | 0.039 | 142 |
+| ff_hot | 1.65 | 16.97 | 22.42 | 90.0 | 1.485 | 3.432 | 0.066 | 132 |
+| ff_hot | 1.70 | 17.18 | 22.71 | 93.9 | 1.534 | 3.477 | 0.083 | 129 |
+| tt | 1.50 | 15.24 | 20.67 | 69.6 | 1.265 | 3.058 | 0.030 | 138 |
+| tt | 1.65 | 16.39 | 23.45 | 82.0 | 1.433 | 3.189 | 0.081 | 130 |
+| ss_cold | 1.65 | 15.32 | 22.99 | 71.5 | 1.317 | 2.903 | 0.087 | 127 |
+| ss_hot | 1.60 | 13.74 | 17.31 | 64.8 | 1.028 | 2.641 | 0.042 | 125 |
+| ss_hot | 1.65 | 14.16 | 18.20 | 68.7 | 1.082 | 2.685 | 0.057 | 124 |
+| ss_hot | 1.70 | 14.46 | 18.71 | 72.2 | 1.127 | 2.726 | 0.073 | 122 |
+
+The window (study/window.py: peak at most 3.45 V, PAE estimate at least 18.5 %, Pout at least 13.5
+dBm): ff_cold 1.336-1.405 V, ff_hot 1.467-1.670 V, tt 1.447 V and up, ss_cold 1.478 V and up,
+ss_hot 1.679 V and up (above the string's 1.64 V: the estimate's 12 mA of driver and 20 dB of gain
+are the study's, and the amplifier's own pa_sweep reads 19.1 % there). The extracted core's peak
+sits 0.1 V under the schematic's at the same line (pa_sweep at ff_cold, 1.34 V: 3.205 V against
+3.33 V here).
+
+## The clamp on the power stage's cascode gate
+
+pa_cgdiv's power-stage line is a string from vdd at 0.965 vdd (1.64 V at 1.7 V) through a pass
+(MHP) that a one-sided clamp throttles: MS, a replica of M4 (24u/1.35u, 1.5 times M4's peak current
+per square), on MT, a triode hv nmos with its gate on vdd that plays M3's knee, carries a copy of
+pa_bias's reference (600 uA, 120 units of the reference's own unit on its diode node, ahead of the
+trim legs) exactly when the line is at Vref; above Vref its current lifts the pass's gate (the
+clamp in DC), and 10 % above that the wide sink MK pulls the line down. At ss_hot Vref lies above
+vdd and the clamp is idle; at ss_cold it is idle 0.11 V above the line. pa_bias holds rg, and
+through Rb vg_ps, at vss until the line is above one hv threshold. cgdiv_check and clamp_loop at
+the five corners (schematic, `signoff sim signoff/piaro.toml cgdiv_check clamp_loop --schematic`,
+the cells of commit e540a5d; 30 mismatch samples at each corner):
+
+| corner | vcg_ps V | clamp | tau ns | 1 % settle ns | phase margin deg | M3 gate-drain at start-up V |
+|---|---|---|---|---|---|---|
+| tt | 1.650 | on | 4.5 | 73.6 | 52.6 | 0.930 |
+| ss_hot | 1.639 | idle | 8.0 | 51.2 | no crossover (1 mA test) | 0.967 |
+| ss_cold | 1.637 | idle | 5.8 | 48.8 | no crossover (1 mA test) | 0.856 |
+| ff_cold | 1.401 | on | 2.3 | 67.2 | 47.3 | 0.779 |
+| ff_hot | 1.650 | on | 4.0 | 63.0 | 54.5 | 0.993 |
+
+vcg_ps's sigma over 30 samples at tt 4.58 mV (row vcg_mismatch, at most 5 mV); the line's |Z| at
+4.8 GHz at its bypass node 0.69-0.84 ohm (row vcg_zrf).
+
+44. **Setting the window (attempts).** The level element is MT's width, which moves ff_hot about
+    twice as far as ff_cold; MS's width and length set the ratio between them (clamp_loop's
+    operating points, stepped). (1) MS 24u/0.9u, MT 18u: 1.340 V at ff_cold and 1.616 V at ff_hot;
+    in the sign-off's pa_sweep ff_cold read PAE 17.71 % (under the lock's 18 %), OP1dB 14.00 dBm
+    and hv 3.205 V, ff_hot hv 3.496 V. (2) MS 16u/0.9u, MT 26u: 1.393 and 1.656 V, phase margin at
+    least 47.7 degrees, but vcg_ps's sigma 5.09 mV. (3) MS 28u/1.8u, MT 36u: 1.412 and 1.632 V,
+    sigma 3.94 mV, but phase margin 44.0 degrees at ff_cold and 32.6 at ss_cold (engaged by the
+    test current); RTP 115 ohm and 40 pF across MT brought it to 46.4 degrees, at the cost of the
+    line's time constant (33 ns) and 2.3 % of its level (1.600 V at ss_hot). (4) MS 20u/0.9u, MT
+    19.5u: margin at least 50 degrees, sigma 5.60 mV. (5) MS 24u/1.35u, MT 26u, the design: the
+    table above.
+45. **The stage held off at ff_cold by its own start-up hold** (gnd_sp: S21 -42.5 dB at ff_cold
+    only; cgdiv_check: M3's gate at 0.14 V). Cause: the hold released at two hv thresholds in
+    series, about 1.3-1.4 V at ff and -40 C, above the clamped line. Fix: one threshold (MVN's
+    source on vss): M3's gate 0.54 V at ff_cold.
+46. **The clamp misfires at start-up: the line is within 1 % of its value only 49-74 ns after en
+    rises** (cgdiv_check; at tt the line reached 1.04 V at 205 ns, the clamp pulled it to 0.05 V
+    at 220 ns, and it was back at 1.57 V at 280 ns). Cause: the clamp's reference is a copy of
+    iref, whose diode node comes up with 100 uA into about 1640 um2 of gate (1136 of them the
+    clamp's mirror) in about 50 ns; until it is up the replica's current exceeds its reference at
+    any line level. The 63 % time from 0 V is 2.3-8.0 ns (row vcg_tau, DR12's 20 ns). Attempt 1:
+    the sense and the reference at a quarter (iref's added gate 1136 to 400 um2, the mirror 2:1):
+    36-72 ns, but the phase margin fell to 33-39 degrees. Attempt 2: RTP 115 ohm (note 44 (3)):
+    the time constant 33 ns. The 1 % row vcg_settle stays on the pending list; a reference that
+    is up before en, or the clamp held off until it is, is the next lever.
+47. **clamp_loop printed a phase margin of 410 degrees at ff_cold**: the phase at the crossover
+    came back as +230 degrees. Fix: the phase is taken in (-360, 0] before the margin.
+48. **cgdiv_check stopped at ss_hot on the clamp's threshold**: the sweep that finds Vref never
+    engages there (Vref above vdd), and ngspice's measure failed. Fix: the first crossing is taken
+    from the vectors, with the sweep's end and clamp_reach = 0 where none.
+49. **pa_sweep at ss_hot ran past 25 minutes without its first window** (the sign-off's run with
+    the clamp). 0.3 ns of its deck: 973 iterations and 104 time points either way, but 31.6 s of
+    matrix factoring under pivtol 1e-20 alone against 0.30 s with pivrel 0.1 (0.38 s with
+    rshunt 1e12): the re-ordering of note 25 again. Fix: pivrel 0.1 beside pivtol; pa_sweep at
+    tt then gave the same figures to four digits (15.7845 dBm, 23.737 %, 3.152 V) and ss_hot ended
+    in 14 minutes.
 
 ## Records (make targets, not CI)
 
