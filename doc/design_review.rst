@@ -3,7 +3,8 @@ Piaro design review table
 ===========================
 
 Each finding of the design review (*Piaro — design review of the plan*: DR1-DR12 on the plan,
-DR13-DR21 in its section "Review of the first cut") and each case of the second review of the plan
+DR13-DR21 in its section "Review of the first cut", DR22-DR29 in "Review of the extracted design"
+and DR30-DR35 in "Review of the revised plan") and each case of the second review of the plan
 (R2-1, R2-2), with its failing case, its severity, the fix or the reason it stands, and the test or
 run that answers it with its result. Severity is what the finding costs a row of the
 specification: **high**, a binding row fails at some corner; **medium**, a row loses its margin
@@ -45,6 +46,20 @@ re-sized sign-off run
         op1db_err_db 9.39-12.49 dB). Verdict SIGNOFF OPEN (stress_hv at ff_cold; fault
         ps_gate_undamped not caught); pa_power SIGNOFF PASS beside it.
 
+    run G (the chip in its package, with the clamp; CI run)
+        ``.ci/run`` on a clean clone of commit c150593 (rc 0 in 31 min 56 s): ``signoff run
+        signoff/piaro.toml -j 12``, five corners, 30 mismatch samples and the planted faults, every
+        bench with the package of ``spice/package.spice``, pa_power extracted with its straps,
+        the other cells schematic; verdict SIGNOFF OPEN (the project's row vcg_settle, fault
+        ps_gate_undamped not caught: both on signoff/pending); ``signoff run
+        signoff/pa_power.toml`` beside it, SIGNOFF PASS. Figures from the run's
+        ``spec/values.csv`` and post logs.
+
+    gnd_sp, gnd_sweep, load_ac
+        ``signoff sim study/package.toml BENCH``: the sign-off's pa_sp, pa_sweep and pa_ac with the
+        package's downbond counts, ground-wire scale, substrate and networks as parameters
+        (extracted pa_power). Design notes, "The chip in its package".
+
     run A (an attempt with Rdmp 32 ohm; not the design)
         ``signoff sim signoff/piaro.toml pa_sweep pa_sp pa_ac --samples 0 -j 7 --out build/r32``,
         five corners; figures in ``build/r32/spec/{pa_sweep,pa_sp}/CORNER/post.log`` and
@@ -84,7 +99,10 @@ crossing runs
     Rdmp 80 ohm and an earlier Cp than the final 0.8 pF, so its RF figures are not the final
     design's. A study, not a sign-off.
 
-A result written ``pending: RUN`` is answered by that run and not yet read.
+A result written ``pending: RUN`` is answered by that run and not yet read. Run G is the design as it
+stands: the entries DR1-DR21 quote the runs of their time (through run F) and were not rewritten
+with run G's figures; every row's figure in run G is the table on the project's front page,
+section "Results".
 
 .. list-table::
    :header-rows: 1
@@ -581,3 +599,151 @@ A result written ``pending: RUN`` is answered by that run and not yet read.
          the pa_power run beside it SIGNOFF PASS (the straps file rebuilt and equal).
        - Verdict: the straps file met (rebuilt and equal); pae with the straps met at the five
          corners (run E, DR18); the with-and-without comparison not answered.
+
+   * - DR22 stable only on an ideal ground
+     - With vss through 100 pH to the board, pa_sp at ff_cold gave Mu 0.63 at 4.8 GHz; with 500 pH
+       the amplifier oscillated. One vss carried the input match, both stages and the load's
+       return.
+     - high (mu)
+     - The package in every bench (``spice/package.spice``: bond wires 0.5 nH and 0.1 ohm a pad,
+       downbonds 0.3 nH and 0.05 ohm, 4 on vss and 8 on vss_ps, to the paddle); the grounds split
+       at the driver's cascode drain; the power stage's cascode-gate bypass on vss_ps, which on vss
+       gave Mu -0.85 at ff_cold (design notes, note 37).
+     - pa_sp in the package at the five corners, and gnd_sp (``study/package.toml``) with every
+       ground wire's inductance doubled.
+
+       - run G: mu_min 1.012 (ss_cold, ff_cold) to 1.017 (ss_hot, ff_hot), at 0.5 GHz;
+         mu_band_min 1.133 (ff_cold) to 1.188; S21 18.77-24.58 dB.
+       - doubled ground wires (gnd_sp, lgnd 2): mu_min at least 1.0117 (ss_cold), mu_band_min at
+         least 1.134; S21 1.0-1.6 dB lower, S11 -7.58 dB at ff_cold (design notes, note 38).
+       - Verdict (mu at least 1, mu_band at least 1.05): met at the five corners in the package (run G), and with the ground wires
+         doubled (least 1.0117).
+
+   * - DR23 the hv stress at 2.1 V needs a current limit that tracks the devices
+     - At ff_cold the drain rested at 2.00 V and swung 2.01 V at f0: M4's drain peaked at 4.05 V,
+       with vcg_ps at 1.70 V from the two-diode foot, highest exactly at ff_cold.
+     - high (stress_hv)
+     - pa_cgdiv's power-stage line: a string at 0.965 vdd with a one-sided clamp whose threshold is
+       a replica of M4 at 1.5 times its peak current per square on a triode knee, fed a copy of the reference
+       ahead of the trim legs (vcg_ps 1.401 V at ff_cold, 1.650 V at ff_hot and tt, idle at the 1.7 V
+       corners, 1.64 V). The study in the package (``make study``) and the forced-line runs
+       (gnd_sweep) set the window (design notes, note 44).
+     - pa_sweep ``vhv_max_v`` at the five corners, extracted; pa_sweep at ff_cold at trim codes
+       000 and 111; the crossings.
+
+       - run G: vhv_max_v 3.147 V tt, 2.694 ss_hot, 2.700 ss_cold, 3.318 ff_cold, 3.518
+         ff_hot; PAE 19.05-24.07 %; lv stress at most 1.150 V.
+       - trim codes at ff_cold: code 000 hv 3.490 V, PAE 24.62 %, OP1dB 15.97 dBm; code 111 hv
+         3.233 V, PAE 18.19 %, OP1dB 14.39 dBm (``signoff sim signoff/piaro.toml pa_sweep --corner
+         ff_cold --at code=0,7`` on c150593): hv met at both ends, over the 3.45 V target at 000.
+       - Verdict (stress_hv, at most 3.6 V): met at the five corners (run G); 3.318 V at ff_cold against the 3.45 V
+         target.
+
+   * - DR24 the 3f0 open is not an open
+     - |Zd(3f0)| read 19.5-28 ohm; V3 0.52 V against 2.01 V of f0 at ff_cold, at a phase that
+       adds to the peak.
+     - medium (stress_hv margin)
+     - pa_sweep prints V3/V1 and its phase at compression (``v3v1``, ``v3v1_deg``), pa_ac
+       |Zd(3f0)| and its angle. The termination was retuned for PAE in the package (Lsh 0.33 nH,
+       L2 0.3 nH), which leaves the 3f0 voltage small (design notes, notes 40, 41).
+     - pa_sweep and pa_ac at the five corners.
+
+       - run G: V3/V1 0.066 at 120 degrees (tt), 0.050 at 123 (ss_hot), 0.041 at 93
+         (ss_cold), 0.038 at 34 (ff_cold), 0.078 at 132 (ff_hot); |Zd(3f0)| 10.5, 8.9, 11.4, 13.1,
+         9.6 ohm at -71, -73, -70, -69, -72 degrees.
+       - Verdict (DR32's target, V3/V1 0.1-0.3 within 30 degrees of 180): **missed**; the hv row
+         is held by the clamp instead (DR23).
+
+   * - DR25 ideal resistors between the blocks
+     - Rin, Rdmp, the driver's supply resistor and the bypass damping were ideal SPICE resistors.
+     - medium (every row's corner spread)
+     - The kit's rppd (Rin 140 ohm, Rdmp 300 ohm) and rsil (3 ohm, 1 ohm) through the wrappers
+       rpoly and rsilr of ``spice/networks.spice``, with the res corner.
+     - pa_sp and pa_sweep at the five corners (run G), every row as in the Results table.
+
+       - Verdict: no ideal resistor stands between the blocks (the substrate estimate RSUB and
+         the package's wires are models of what is not on the chip's netlist).
+
+   * - DR26 the model cannot expand
+     - At ff_hot the transistors' gain rises 1.44 dB before it compresses; the Rapp fit stays
+       flat, and its ACPR is optimistic.
+     - low (acpr, stretch)
+     - Not built yet: an AM-AM form that expands, steps from -30 to -12 dBm, the worst ACPR over
+       seeds (the envelope model's next revision).
+     - The model bench at the five corners: not yet run on such a model.
+
+   * - DR27 the model is fitted to steps faster than the bias
+     - 3.1 ns steps against 20 ns bias time constants.
+     - low (model_op1db, acpr)
+     - Not built yet: settled steps or a bias state in the model.
+     - The model bench: not yet run.
+
+   * - DR28 power-up is never stress-scanned
+     - The en edge and the vdd ramp pass no stress scan.
+     - medium (stress_lv, stress_hv at start-up)
+     - Partly: cgdiv_check scans M3's and M1's gate-to-drain and the replica's from en's edge to
+       1.2 us (row startup_lv); the vdd ramp bench is not built yet.
+     - cgdiv_check at the five corners: M3's gate-to-drain from en's edge at most 0.979 V (ff_hot; row
+       startup_lv met, run G). The vdd ramp bench: not built yet.
+
+   * - DR29 the bias follows the envelope, and the model has no memory
+     - Two tones 15 MHz apart: the model's IM3 1.1-3.2 dB low; 37 mV of envelope on the power
+       stage's gate feed.
+     - low (acpr, stretch)
+     - Not built yet: stiff bias at envelope rates, a two-tone bench and a model with memory.
+     - Not yet run.
+
+   * - DR30 a diode foot cannot lift vcg_ps to 1.65 V at 1.7 V
+     - A starved foot left vcg_ps near 1.45-1.5 V at ss_hot.
+     - high (pae at ss_hot)
+     - The string at 0.965 vdd with the clamp idle at the 1.7 V corners (Vref above the line, at
+       ss_hot above vdd).
+     - cgdiv_check at the five corners: vcg_ps 1.639 V at ss_hot, 1.637 V at ss_cold (clamp
+       idle), 1.650 V at tt, 1.401 V at ff_cold and 1.650 V at ff_hot (clamped); pa_sweep at ss_hot
+       in run G: OP1dB 14.04 dBm, PAE 19.05 % (met).
+
+   * - DR31 the ground split cuts M3's gate loop
+     - With Ld's bypass on vss and M3's source on vss_ps about 60 mA of f0 crosses the split.
+     - high (mu, pae)
+     - The split at the driver's cascode drain: Ld's bypass, the damping and vg_ps's Cb on vss_ps;
+       the L-match chosen with the package in place.
+     - pa_sp with the ground wires nominal and doubled (DR22's entry). The driver's channel
+       current still crosses the split: the wires cost 0.8 dB of OP1dB and 1.5 points of PAE at
+       ss_hot against ideal grounds (design notes, note 39).
+
+   * - DR32 a 3f0 open of at least 40 ohm raises the peak
+     - V3/V1 above 0.3 at the flattening phase raises the peak again.
+     - medium (stress_hv margin)
+     - No 3f0 floor; the target V3/V1 0.1-0.3 at 180 +- 30 degrees at both cap corners.
+     - pa_sweep and pa_ac at the five corners: see DR24 (missed; not a row).
+
+   * - DR33 the window at ff_cold is smaller than what eats it
+     - The study's window about 1.26-1.36 V; the line's f0, a small diode's mismatch and the trim
+       each eat 15-60 mV of it.
+     - high (stress_hv, pae at ff_cold)
+     - The line at most 1 ohm at f0 (row vcg_zrf); the clamp's replica ahead of the trim legs, 32.4
+       um2 (MS 24u/1.35u); vcg_ps sigma row (at most 5 mV, 30 samples at tt); the load widened
+       first (two attempts, not taken: design notes, note 42).
+     - cgdiv_check (vcg_zrf, vcg_mismatch), pa_sweep at the trim ends.
+
+       - run G: vcg_ps sigma 4.58 mV at tt over 30 samples (met); the line's |Z| at 4.8 GHz 0.68-0.82
+         ohm (met); ff_cold at 1.401 V: hv 3.318 V, PAE 20.56 %, OP1dB 14.94 dBm. Trim ends: see
+         DR23.
+
+   * - DR34 the PAE budget at ss_hot has no path to 19 %
+     - PDC 152 mW at ss_hot; the output network lost 1.94 dB.
+     - medium (pae at ss_hot)
+     - vcg_ps at 0.965 vdd at 1.7 V; the termination retuned (output network's loss 1.55 dB);
+       the split that keeps the interstage current on vss_ps.
+     - pa_sweep ``pae_op1db_pct`` at the five corners against the 18.5 % target: 19.05 % ss_hot, 19.49 ss_cold, 20.56 ff_cold, 23.65 tt, 24.07 ff_hot
+       (run G): the 18.5 % target met at every corner; the output network's loss 1.55-1.58 dB
+       (pa_ac).
+
+   * - DR35 power-up races the clamp
+     - While the line is low the replica loop drives rg and M3's gate toward 2 V.
+     - high (stress_lv at start-up)
+     - pa_bias's start-up hold (MVP, MVN, MHR) keeps rg, and through Rb vg_ps, at vss until vcg_ps
+       is above one hv threshold; first drawn with two thresholds in series, which held the stage
+       off at ff_cold (design notes, note 45).
+     - cgdiv_check ``m3_vgd_max_v`` (row startup_lv) at the five corners: 0.915 V tt, 0.949 ss_hot, 0.844 ss_cold, 0.771 ff_cold, 0.979 ff_hot
+       (run G): met. The power-up bench with the vdd ramp: not built yet.

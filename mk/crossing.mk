@@ -12,7 +12,7 @@ CROSSING_BENCHES ?= pa_sp pa_idle bias_loop cgdiv_check clamp_loop pa_power_rati
 CROSSING_FIELDS ?= pa_sp.s21_db pa_sp.s11_db pa_sp.mu_min pa_sp.mu_band_min pa_idle.iq_ps_ma \
   pa_idle.iq_drv_ma bias_loop.bias_pm_deg cgdiv_check.vcg_ps_v cgdiv_check.vcg_drv_v \
   cgdiv_check.i_string_ma cgdiv_check.clamp_on cgdiv_check.tau_ps_ns cgdiv_check.rc_ps_ns \
-  cgdiv_check.rc_drv_ns clamp_loop.clamp_pm_deg pa_power_ratio.ratio pa_sweep.op1db_dbm \
+  clamp_loop.clamp_pm_deg pa_power_ratio.ratio pa_sweep.op1db_dbm \
   pa_sweep.pae_op1db_pct pa_sweep.vhv_max_v pa_sweep.vlv_max_v
 
 .PHONY: crossing

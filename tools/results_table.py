@@ -43,7 +43,7 @@ def main(path="build/signoff/piaro/spec/values.csv"):
         got = vals.get(row, [])
         cells = []
         for c in CORNERS:
-            v = [x for w, x in got if w == c or w.startswith(c + " sample")]
+            v = [x for w, x in got if w == c or w.startswith(c + " sample") or w.startswith(c + ",")]
             if not v:
                 cells.append("")
             elif len(v) == 1:

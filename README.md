@@ -35,54 +35,60 @@ en is a CMOS level (low turns everything off); t2 t1 t0 trim the bias, mid-code 
 | block | devices | source |
 |---|---|---|
 | pa_power | M3: 22 separately instanced sg13_lv_nmos units of 80u/0.13u (16 fingers), 1760u; M4: sg13_hv_nmos 200u/0.45u (10 fingers of 20u), m = 22, 4400u; replica: 2 M3 units under 2 M4 units (N = 11, 2.73 mA at Iq = 30 mA) | `xschem/pa_power.sch`; drawn in `layout/pa_power.tcl`, straps in `spice/pa_power_straps.spice` |
-| pa_driver | M1: 5 of the same 80u units (400u); M2: sg13_hv_nmos 200u/0.45u, m = 5; Iq 6.8 mA | `xschem/pa_driver.sch` |
+| pa_driver | M1: 5 of the same 80u units (400u); M2: sg13_hv_nmos 200u/0.45u, m = 5; Iq 7.0 mA (tt) | `xschem/pa_driver.sch` |
 | pa_bias | all hv: self-cascoded nmos reference from iref with 16 + 4/2/1 trim legs, pmos mirror into rd, folded pmos common gate from rd to rg, 10 pF at rg, an rppd Rb of about 2 kohm to each CS gate; a start-up hold that keeps rg (and vg_ps) at vss until vcg_ps is up | `xschem/pa_bias.sch` |
 | pa_cgdiv | all hv: power stage's line a string from vdd (pass, en switch, Rt 50 ohm, Rb 2.6 kohm: 0.965 vdd) with a one-sided clamp (a replica of M4 at M4's current per square on a triode knee, fed a copy of the reference ahead of the trim legs, throttling the pass, and a wide sink above it); driver's line a string on two diode-connected hv nmos; vcg_ps 1.40 V (ff_cold), 1.65 V (tt, ff_hot), 1.64 V (the 1.7 V corners, clamp idle); 40 pF to vss_ps and 1 ohm on the power stage's line, 13 pF and 5 ohm on the driver's; en low pulls both lines, the clamp and the feet to vss | `xschem/pa_cgdiv.sch` |
 | networks | input high-pass L-section (Cin 1.7 pF, Lin 1.1 nH, with the rfin bond wire) with a 140 ohm rppd gate shunt; interstage Ld 0.56 nH from the driver's own supply (3 ohm rsil, 40 pF), Cc 2.5 pF, 300 ohm rppd + 2.8 pF damping; termination Lsh 0.33 nH, trap L2 0.3 nH, tank L3 0.15 nH, C2 and C3 on their formulas; L-match Lm 0.55 nH, Cp 0.8 pF, Cb 1.53 pF (with the rfout bond wire); 80 pF and 60 pF through 1 ohm rsil from vdd to vss_ps; coils are lumped Q = 10 models | `spice/networks.spice`, `spice/piaro.spice` |
 | package | bond wire 0.5 nH and 0.1 ohm on every pin; downbonds 0.3 nH and 0.05 ohm each, 4 on vss and 8 on vss_ps, to the paddle (the board's ground) | `spice/package.spice` |
 
-## Results (extracted power stage, CI run)
+## Results (extracted power stage, in the package, CI run)
 
-Run: `signoff run signoff/piaro.toml -j 8`, made by `.ci/run` on a clean clone of the commit that
-mended the solver's pivot tolerance and set Rdmp 300 ohm and Rin 140 ohm (2026-12-23; .ci/run rc
-0 in 24 min 16 s; verdict SIGNOFF OPEN); the model's rows from the CI run of the commit that added
-the model (rc 0 in 25 min 34 s; verdict SIGNOFF OPEN), whose transistor rows equal these.
-pa_power is simulated from its drawn layout (Magic extraction, C only) with its straps'
-resistance at its ports; pa_driver, pa_bias and pa_cgdiv from their schematics with estimated wire
-loads. Printed by `python3 tools/results_table.py` from the run's values.csv, the model's two rows
-written from the second run's. The supply reaches the chip through a 0.5 nH bond wire in every
-bench.
+Run: `signoff run signoff/piaro.toml -j 12`, made by `.ci/run` on a clean clone of commit c150593
+(2026-12-23; .ci/run rc 0 in 31 min 56 s, over the 30 minutes asked of it; verdict SIGNOFF OPEN).
+pa_power is simulated from its drawn layout (Magic extraction, C only) with its straps' resistance
+at its ports; pa_driver, pa_bias and pa_cgdiv from their schematics with estimated wire loads.
+Every bench places the chip in its package (`spice/package.spice`). Printed by `python3
+tools/results_table.py` from the run's values.csv (the mismatch rows: least..greatest over the
+samples, or the sigma where the row is a sigma).
 
 | row | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| OP1dB, dBm (>= 13) | 17.57 | 14.52 | 16.35 | 19.04 | 17.95 |
-| PAE at OP1dB, % (>= 18) | 25.77 | 18.25 | 26.54 | 29.37 | 23.03 |
-| gain S21, dB (>= 16) | 22.1 | 18.59 | 23.74 | 24.22 | 19.39 |
-| HD2 at OP1dB, dBc (<= -30) | -54.85 | -45.2 | -49.01 | -53.69 | -47.53 |
-| lv stress, V (<= 1.5) | 1.067 | 0.9945 | 1.031 | 1.16 | 1.274 |
-| hv stress, V (<= 3.6) | 3.379 | 2.684 | 3.038 | **4.051** | 3.514 |
-| least Mu 0.5-15 GHz (>= 1) | 1.021 | 1.02 | 1.022 | 1.022 | 1.019 |
-| PS Iq, mA (25.5-34.5) | 30.06 | 29.79 | 29.66 | 30.27 | 30.35 |
-| PS Iq, 30 mismatch samples, mA (25.5-34.5) | 29.22..30.95 |  |  |  |  |
-| quiescent power, mW (<= 110, tt) | 76.97 |  |  |  |  |
-| S11, dB (<= -10, stretch) | -12.28 | -14.23 | -11.3 | -10.63 | -13.59 |
-| bias loop PM, deg (>= 45, own row) | 77.58 | 78.05 | 77.93 | 77.11 | 77.5 |
-| f0 on the chip's vdd at OP1dB, V (<= 0.1, own row) | 0.06577 | 0.04106 | 0.065 | 0.08793 | 0.06069 |
-| drain impedance at 2f0, ohm (<= 3, own row) | 0.503 | 1.008 | 1.052 | 1.057 | 1.003 |
-| model's OP1dB against the transistors', dB (<= 1; model) | 0.062 | 0.060 | 0.007 | 0.011 | 0.031 |
-| ACPR at 3 dB back-off, dBc (<= -30, stretch; model) | -33.73 | -30.32 | -34.24 | -36.78 | -30.26 |
+| OP1dB, dBm (>= 13) | 15.77 | 14.04 | 13.27 | 14.94 | 17.21 |
+| PAE at OP1dB, % (>= 18) | 23.65 | 19.05 | 19.49 | 20.56 | 24.07 |
+| gain S21, dB (>= 16) | 21.99 | 18.77 | 23.19 | 24.58 | 19.68 |
+| HD2 at OP1dB, dBc (<= -30) | -47.33 | -40.61 | -37.27 | -35.39 | -43.49 |
+| lv stress, V (<= 1.5) | 0.9584 | 0.8779 | 0.8431 | 0.9807 | 1.15 |
+| hv stress, V (<= 3.6) | 3.147 | 2.694 | 2.7 | 3.318 | 3.518 |
+| least Mu 0.5-15 GHz (>= 1) | 1.015 | 1.017 | 1.012 | 1.012 | 1.017 |
+| PS Iq, mA (25.5-34.5) | 30.06 | 29.79 | 29.65 | 30.28 | 30.35 |
+| PS Iq, 30 mismatch samples, mA (25.5-34.5) | 29.25..31.02 |  |  |  |  |
+| quiescent power, mW (<= 110, tt) | 80.09 |  |  |  |  |
+| S11, dB (<= -10, stretch) | -12.53 | -13.4 | -12.05 | -10.32 | -13.25 |
+| bias loop PM, deg (>= 45, own row) | 77.66 | 78.08 | 77.98 | 77.26 | 77.55 |
+| f0 on the chip's vdd at OP1dB, V (<= 0.1, own row) | 0.04047 | 0.0329 | 0.02926 | 0.0352 | 0.04817 |
+| drain impedance at 2f0, ohm (<= 3, own row) | 0.9456 | 2.102 | 1.925 | 1.952 | 2.081 |
+| least Mu 2-8 GHz (>= 1.05, own row) | 1.162 | 1.188 | 1.135 | 1.133 | 1.187 |
+| clamp loop PM, deg (>= 45, own row; 180: no crossover) | 52.73 | 180 | 180 | 47.45 | 54.7 |
+| vcg_ps 63 % from 0 V after en, ns (<= 20, own row) | 4.534 | 8.002 | 5.832 | 2.34 | 4.053 |
+| vcg_ps within 1 % after en, ns (<= 20, own row) | 74.24 | 51.12 | 49.04 | 67.77 | 62.9 |
+| vcg_ps, 30 mismatch samples, V (sigma <= 0.005, own row) | 0.004583 |  |  |  |  |
+| vcg_ps line at 4.8 GHz, ohm (<= 1, own row) | 0.7427 | 0.6825 | 0.8175 | 0.8148 | 0.6811 |
+| M3 gate-drain at start-up, V (<= 1.5, own row) | 0.9147 | 0.9492 | 0.8444 | 0.7708 | 0.9791 |
+| model's OP1dB against the transistors', dB (<= 1; model) | 0.05459 | 0.04692 | 0.107 | 0.1043 | 0.04173 |
+| ACPR at 3 dB back-off, dBc (<= -30, stretch; model) | -35.95 | -33.47 | -35.53 | -30.96 | -33.68 |
 
 Corners: tt (1.9 V, 27 C); ss_hot (1.7 V, 105 C, passives wcs); ss_cold (1.7 V, -40 C, bcs);
-ff_cold (2.1 V, -40 C, bcs); ff_hot (2.1 V, 105 C, wcs). Bold: missed (the hv stress at ff_cold,
-M4's drain to bulk at compression; three attempts in the design notes). Every miss stands with its
-reason in `signoff/pending`, with the parts of the specification not built yet. The drawn power
-stage alone, `signoff run signoff/pa_power.toml` in the same CI run: SIGNOFF PASS (drc, lvs, pex,
-the replica's ratio 11.00 at the five corners). The answer to each finding of the design review is
-in the review table, `doc/design_review.rst`; failures, the sizing study, the crossing runs and the
-attempts at the missed rows are in `doc/design-notes.md`. The datasheet, `doc/datasheet.md`,
-holds every row with the curves (gain and PAE at the corners, S-parameters and Mu, AM-AM and AM-PM
-of the model against the transistors, the QPSK spectrum and ACPR against back-off, the layout),
-the trim table and the en-low state, each plot naming the make target that drew it.
+ff_cold (2.1 V, -40 C, bcs); ff_hot (2.1 V, 105 C, wcs). Every row of the specification is met at
+every corner; the project's own row vcg_settle (the power stage's cascode-gate line within 1 % of
+its value 20 ns after en rises) is missed at every corner and the planted fault ps_gate_undamped is
+not caught: both stand with their reasons in `signoff/pending`, with the parts of the
+specification not built yet. The drawn power stage alone, `signoff run signoff/pa_power.toml` in
+the same CI run: SIGNOFF PASS (drc, lvs, pex, the replica's ratio at the five corners). The answer
+to each finding of the design review is in the review table, `doc/design_review.rst`; failures,
+the sizing and package studies, the clamp, the crossing runs and the attempts at missed rows are in
+`doc/design-notes.md`. The datasheet, `doc/datasheet.md`, holds every row with the curves, the
+integration (package, pads, downbonds) and the absolute maximum ratings, the trim table and the
+en-low state, each plot naming the run that drew it.
 
 ## Set-up
 
@@ -99,7 +105,8 @@ xschem into spice/cells/, and the stress-scan node list of the benches), `make l
 power stage into build/layout/), `make lvs pex` (its drc, lvs and extraction:
 `signoff run signoff/pa_power.toml`), `make straps`, `make layout-plot`, `make build` (the
 netlists and the drawn power stage into build/, as CI builds them) and `make study` (the power
-stage's sizing study, not CI), `make model CORNER=tt` (the envelope model fitted and judged at
+stage in its package with vcg_ps stepped, its table and window, not CI), `make crossing` (each
+block's short benches at the crossed corners, not CI), `make model CORNER=tt` (the envelope model fitted and judged at
 one corner, its AM-AM/AM-PM and QPSK plots in doc/plots/), `make acpr-backoff CORNER=tt` (ACPR
 against back-off on that model), `make trim CORNER=tt` (Iq at each trim code) and `make corners`
 (gain and PAE at the five corners from make sweep's CSVs).

@@ -7,13 +7,18 @@ estimated wire loads) or **model** (the Verilog-A envelope model fitted at that 
 here is measured silicon.
 
 Runs named below:
-- **CI run**: `.ci/run` on a clean clone of the commit that added the envelope model and its bench (2026-12-23),
-  which calls `make check`: `signoff run signoff/piaro.toml -j 8` (five corners, 30 mismatch
-  samples, the planted faults) and `signoff run signoff/pa_power.toml -j 3`. Its figures are
-  `build/signoff/piaro/spec/values.csv` of that clone.
-- **make sweep CORNER=C**, **make stab CORNER=tt**, **make model CORNER=tt**, **make trim**,
-  **make acpr-backoff CORNER=tt**, **make corners**: the records of the same design made outside
-  CI (the commands of the project's Makefile), for the curves.
+- **CI run**: `.ci/run` on a clean clone of commit c150593 (2026-12-23; rc 0 in 31 min 56 s), which
+  calls `make check`: `signoff run signoff/piaro.toml -j 12` (five corners, 30 mismatch samples,
+  the planted faults; every bench with the chip in its package) and `signoff run
+  signoff/pa_power.toml -j 3`. Its figures are `build/signoff/piaro/spec/values.csv` and the post
+  logs of that clone.
+- **make trim CORNER=tt**, the **crossing runs** and the **trim-end runs**: records of the same
+  design made outside CI (the commands of the project's Makefile and `signoff sim`), named where
+  used.
+- **Previous design (commit 1e28abb)**: the plot `model_tt_backoff.png` (make acpr-backoff) was
+  made on the design before the package and the clamp and has not been made again. The other plots
+  are drawn from the CI run's own run folders (`piaro.sweep`, `piaro.plots corners`,
+  `piaro.stability` and `piaro.model_bench` with `--dir` on them).
 
 ## What it is
 
@@ -96,62 +101,70 @@ Corners simulated (the specification's): tt (1.9 V, 27 C, typical passives); ss_
 
 ## Electrical characteristics
 
-CI run, extracted (the model's rows: model, against the same run's transistors). Bold: missed.
+CI run, extracted (the model's rows: model, against the same run's transistors). Every row is met;
+the project's own row vcg_settle is missed (below and `signoff/pending`).
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| output 1 dB compression, dBm | >= 13 | 17.57 | 14.52 | 16.35 | 19.04 | 17.95 |
-| PAE at OP1dB, % | >= 18 | 25.77 | 18.25 | 26.54 | 29.37 | 23.03 |
-| small-signal gain S21, dB | >= 16 | 22.10 | 18.59 | 23.74 | 24.22 | 19.39 |
-| HD2 at OP1dB, dBc | <= -30 | -54.85 | -45.20 | -49.01 | -53.69 | -47.53 |
-| HD3 at OP1dB, dBc | (none) | -41.58 | -35.84 | -40.90 | -38.18 | -33.18 |
-| largest voltage on an sg13_lv device at OP1dB, V | <= 1.5 | 1.067 | 0.995 | 1.031 | 1.160 | 1.274 |
-| largest voltage on an sg13_hv device at OP1dB, V | <= 3.6 | 3.379 | 2.684 | 3.038 | **4.051** | 3.514 |
-| least Mu, 0.5-15 GHz | > 1 | 1.021 | 1.020 | 1.022 | 1.022 | 1.019 |
-| least Mu, 2-8 GHz (project's row) | >= 1.05 | 1.189 | 1.138 | 1.188 | 1.187 | 1.139 |
-| S11 at 4.8 GHz, dB (stretch) | <= -10 | -12.28 | -14.23 | -11.30 | -10.63 | -13.59 |
-| power-stage Iq, mA | 25.5-34.5 | 30.06 | 29.79 | 29.66 | 30.27 | 30.35 |
-| power-stage Iq, 30 mismatch samples at tt, mA | 25.5-34.5 | 29.22 to 30.95 | | | | |
-| quiescent DC power at 1.9 V, 27 C, mW | <= 110 | 76.97 | | | | |
-| f0 on the chip's vdd at OP1dB, V (project's row) | <= 0.1 | 0.066 | 0.041 | 0.065 | 0.088 | 0.061 |
-| bias loop phase margin, deg (project's row) | >= 45 | 77.58 | 78.05 | 77.93 | 77.11 | 77.50 |
-| drain impedance at 2f0, ohm (project's row) | <= 3 | 0.50 | 1.01 | 1.05 | 1.06 | 1.00 |
-| model's OP1dB, dBm (model) | | 17.38 | 14.19 | 15.99 | 18.86 | 17.74 |
-| model against the transistors' OP1dB, dB (model) | <= 1 | 0.062 | 0.060 | 0.007 | 0.011 | 0.031 |
-| ACPR at 3 dB back-off, dBc (model, stretch) | <= -30 | -33.73 | -30.32 | -34.24 | -36.78 | -30.26 |
+| row | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| OP1dB, dBm (>= 13) | 15.77 | 14.04 | 13.27 | 14.94 | 17.21 |
+| PAE at OP1dB, % (>= 18) | 23.65 | 19.05 | 19.49 | 20.56 | 24.07 |
+| gain S21, dB (>= 16) | 21.99 | 18.77 | 23.19 | 24.58 | 19.68 |
+| HD2 at OP1dB, dBc (<= -30) | -47.33 | -40.61 | -37.27 | -35.39 | -43.49 |
+| lv stress, V (<= 1.5) | 0.9584 | 0.8779 | 0.8431 | 0.9807 | 1.15 |
+| hv stress, V (<= 3.6) | 3.147 | 2.694 | 2.7 | 3.318 | 3.518 |
+| least Mu 0.5-15 GHz (>= 1) | 1.015 | 1.017 | 1.012 | 1.012 | 1.017 |
+| PS Iq, mA (25.5-34.5) | 30.06 | 29.79 | 29.65 | 30.28 | 30.35 |
+| PS Iq, 30 mismatch samples, mA (25.5-34.5) | 29.25..31.02 |  |  |  |  |
+| quiescent power, mW (<= 110, tt) | 80.09 |  |  |  |  |
+| S11, dB (<= -10, stretch) | -12.53 | -13.4 | -12.05 | -10.32 | -13.25 |
+| bias loop PM, deg (>= 45, own row) | 77.66 | 78.08 | 77.98 | 77.26 | 77.55 |
+| f0 on the chip's vdd at OP1dB, V (<= 0.1, own row) | 0.04047 | 0.0329 | 0.02926 | 0.0352 | 0.04817 |
+| drain impedance at 2f0, ohm (<= 3, own row) | 0.9456 | 2.102 | 1.925 | 1.952 | 2.081 |
+| least Mu 2-8 GHz (>= 1.05, own row) | 1.162 | 1.188 | 1.135 | 1.133 | 1.187 |
+| clamp loop PM, deg (>= 45, own row; 180: no crossover) | 52.73 | 180 | 180 | 47.45 | 54.7 |
+| vcg_ps 63 % from 0 V after en, ns (<= 20, own row) | 4.534 | 8.002 | 5.832 | 2.34 | 4.053 |
+| vcg_ps within 1 % after en, ns (<= 20, own row) | 74.24 | 51.12 | 49.04 | 67.77 | 62.9 |
+| vcg_ps, 30 mismatch samples, V (sigma <= 0.005, own row) | 0.004583 |  |  |  |  |
+| vcg_ps line at 4.8 GHz, ohm (<= 1, own row) | 0.7427 | 0.6825 | 0.8175 | 0.8148 | 0.6811 |
+| M3 gate-drain at start-up, V (<= 1.5, own row) | 0.9147 | 0.9492 | 0.8444 | 0.7708 | 0.9791 |
+| model's OP1dB against the transistors', dB (<= 1; model) | 0.05459 | 0.04692 | 0.107 | 0.1043 | 0.04173 |
+| ACPR at 3 dB back-off, dBc (<= -30, stretch; model) | -35.95 | -33.47 | -35.53 | -30.96 | -33.68 |
 
 OP1dB, PAE, HD2 and the stress rows are taken in pa_sweep's window at the 1 dB point: 9 settled
 steps of 0.5 dB around it (11.25 ns each after 30 ns from the operating point), interpolated
 between steps; stress and HD2 at the first step at or past compression, over every terminal pair
-of every device instance. The hv stress at ff_cold is M4's drain to bulk (its drain swings 2.0 V
-about 2.1 V); it stands on the project's pending list with three recorded attempts (design notes,
-"Closing the corners"). The model's rows come from a shorter transient (below) and are compared
-with that transient's own transistors, whose OP1dB reads 0.2-0.4 dB under pa_sweep's (its steps
-are faster than the bias). The ACPR meets its stretch limit by 0.26 dB at ff_hot and 0.32 dB at
-ss_hot, near its own spread over QPSK seeds (0.14 dB rms).
+of every device instance. The hv stress is M4's drain to bulk: 3.318 V at ff_cold, where the
+clamp holds the power stage's cascode gate at 1.40 V, and 3.518 V at ff_hot (1.65 V). The smallest
+margins: OP1dB 0.27 dB at ss_cold, S11 (stretch) 0.32 dB at ff_cold, ACPR (stretch, model) 0.96 dB
+at ff_cold. The drain's 3f0 is small and off the phase that flattens the peak: V3/V1 0.038-0.078 at
+34-132 degrees over the corners (pa_sweep), |Zd(3f0)| 8.9-13.1 ohm at -69 to -73 degrees (pa_ac).
+The power stage's cascode-gate line settles to 63 % in 2.3-8.0 ns after en rises, but reaches 1 % of
+its value only after 49-74 ns, since the clamp's reference comes up with iref (design notes, note
+46).
 
 ## Curves
 
-- Gain and PAE against output power at the five corners (extracted, make sweep at each corner,
-  then make corners): `plots/gain_pae_corners.png`. Each curve is pa_sweep's small-signal step
+- Gain and PAE against output power at the five corners (extracted, CI run, pa_sweep at each
+  corner): `plots/gain_pae_corners.png`. Each curve is pa_sweep's small-signal step
   and its 9 fine steps around compression; the dotted part is not simulated.
 
   ![gain and PAE at the corners](plots/gain_pae_corners.png)
 
-- The power sweep at tt with Pout, gain and PAE against input power (extracted, make sweep
-  CORNER=tt): `plots/sweep_tt.png`.
-- S-parameters and Mu against frequency at tt (extracted, make stab CORNER=tt): `plots/stab_tt.png`.
+- The power sweep at tt with Pout, gain and PAE against input power (extracted, CI run, pa_sweep
+  at tt): `plots/sweep_tt.png`.
+- S-parameters and Mu against frequency at tt, in the package (extracted, CI run, pa_sp at tt):
+  `plots/stab_tt.png`.
 
   ![S-parameters and Mu at tt](plots/stab_tt.png)
 
-- AM-AM and AM-PM of the model against the transistors' steps at tt (model and extracted, make
-  model CORNER=tt): `plots/model_tt_amam.png`.
+- AM-AM and AM-PM of the model against the transistors' steps at tt (model and extracted, CI run,
+  model at tt): `plots/model_tt_amam.png`.
 
   ![AM-AM and AM-PM at tt](plots/model_tt_amam.png)
 
-- QPSK output spectrum through the model at 3 dB back-off, tt (model, make model CORNER=tt):
-  `plots/model_tt_acpr.png`; ACPR against back-off (model, make acpr-backoff CORNER=tt):
-  `plots/model_tt_backoff.png`.
+- QPSK output spectrum through the model at 3 dB back-off, tt (model, CI run, model at tt):
+  `plots/model_tt_acpr.png`; ACPR against back-off (model, make acpr-backoff CORNER=tt, previous
+  design, commit 1e28abb): `plots/model_tt_backoff.png`.
 
   ![QPSK spectrum at tt](plots/model_tt_acpr.png)
 
@@ -166,24 +179,29 @@ ss_hot, near its own spread over QPSK seeds (0.14 dB rms).
 The power stage's quiescent current follows iref through the replica (N = 11): 300 times iref at
 mid-code. The trim bits switch legs of the reference mirror (16 fixed legs, and 4, 2 and 1 for
 t2, t1 and t0), so a step of the code is 1/20 of the mid-code current, about 5.3 %. At tt
-(make trim CORNER=tt: pa_idle at each code, extracted):
+(make trim CORNER=tt on commit c150593: pa_idle at each code, extracted):
 
 | code t2 t1 t0 | 000 | 001 | 010 | 011 | 100 (mid) | 101 | 110 | 111 |
 |---|---|---|---|---|---|---|---|---|
-| power stage Iq, mA | 23.67 | 25.27 | 26.87 | 28.46 | 30.06 | 31.65 | 33.25 | 34.84 |
-| driver Iq, mA | 5.45 | 5.82 | 6.19 | 6.56 | 6.94 | 7.31 | 7.68 | 8.05 |
-| quiescent DC power, mW | 60.87 | 64.90 | 68.92 | 72.95 | 76.97 | 80.98 | 85.00 | 89.02 |
+| power stage Iq, mA | 23.67 | 25.27 | 26.86 | 28.46 | 30.06 | 31.65 | 33.24 | 34.84 |
+| driver Iq, mA | 5.51 | 5.88 | 6.26 | 6.63 | 7.01 | 7.38 | 7.75 | 8.13 |
+| quiescent DC power, mW | 63.97 | 68.01 | 72.04 | 76.06 | 80.09 | 84.11 | 88.13 | 92.15 |
 
-The specification's Iq window (25.5 to 34.5 mA) holds at mid-code over the corners (29.66 to
-30.35 mA) and 30 mismatch samples (29.22 to 30.95 mA), CI run: the trim is there to move Iq, not to
-bring it into the window.
+The specification's Iq window (25.5 to 34.5 mA) holds at mid-code over the corners (29.65 to
+30.35 mA) and 30 mismatch samples (29.25 to 31.02 mA), CI run: the trim is there to move Iq, not to
+bring it into the window. The clamp on the power stage's cascode gate takes its reference ahead of
+the trim legs, so a trim code does not move it.
 
 ## Enable low
 
 With en low the bias, both cascode-gate lines and the reference's diode node are pulled to vss
-(CI run, pa_idle's en-low phase, extracted): the supply current is at most 0.150 uA (ff_hot; under
-0.009 uA at the other corners), no sg13_lv device sees more than 2.7 mV, and no sg13_hv device more
-than the supply. The plan's limit for this state is 20 uA (not a row of the specification).
+(CI run, pa_idle's en-low phase, extracted): the supply current is at most 0.178 uA (ff_hot; at
+most 0.013 uA at the other corners). At tt, ss_hot, ff_cold and ff_hot no sg13_lv device sees more
+than 2.7 mV and no sg13_hv device more than the supply. At ss_cold an sg13_lv device sees 0.149 V
+and an sg13_hv device 1.906 V, above the 1.7 V supply: some node is not held with en low there
+(the run's note: pa_idle's operating point converged only by ngspice's transient fallback); the
+cause is not yet found (design notes, note 50). The plan's limit for this state is 20 uA (not a
+row of the specification).
 
 ## The envelope model
 
@@ -203,14 +221,14 @@ channel at 15 MHz offset, the worse of the two). Fitted parameters (CI run, mode
 
 | corner | g0 | asat, V | p | phi2, deg | phi4, deg | q | AM-AM rms, dB | AM-PM rms, deg |
 |---|---|---|---|---|---|---|---|---|
-| tt | 13.47 | 2.448 | 4.62 | 26.75 | 7.86 | 0.561 | 0.251 | 0.449 |
-| ss_hot | 8.58 | 1.779 | 3.34 | 21.32 | 18.40 | 0.684 | 0.118 | 0.339 |
-| ss_cold | 15.64 | 2.232 | 3.02 | 23.12 | 4.72 | 0.610 | 0.100 | 0.302 |
-| ff_cold | 17.69 | 2.891 | 4.83 | 34.52 | -5.61 | 0.562 | 0.300 | 0.471 |
-| ff_hot | 10.11 | 2.470 | 7.47 | 34.19 | 12.13 | 0.681 | 0.409 | 0.492 |
+| tt | 12.91 | 2.353 | 3.104 | 20.9 | 0.9085 | 0.597 | 0.1385 | 0.3261 |
+| ss_hot | 8.676 | 1.847 | 2.894 | 15.23 | 10.71 | 0.6678 | 0.07277 | 0.2965 |
+| ss_cold | 14.51 | 2.137 | 2.207 | 17.22 | 0.7839 | 0.6888 | 0.05247 | 0.1857 |
+| ff_cold | 17.35 | 2.557 | 2.561 | 26.22 | 4.845 | 0.9754 | 0.1124 | 0.3853 |
+| ff_hot | 10.12 | 2.451 | 5.222 | 24.27 | 5.842 | 0.6748 | 0.2579 | 0.4118 |
 
 ACPR against the mean output's back-off from the model's OP1dB at tt (make acpr-backoff
-CORNER=tt, model): -19.9 dBc at 0 dB, -26.8 at 1 dB, -31.4 at 2 dB, -33.7 at 3 dB, -34.6 at 6 dB,
+CORNER=tt, model; previous design, commit 1e28abb, not made again): -19.9 dBc at 0 dB, -26.8 at 1 dB, -31.4 at 2 dB, -33.7 at 3 dB, -34.6 at 6 dB,
 -37.0 at 10 dB.
 
   ![ACPR against back-off at tt](plots/model_tt_backoff.png)

@@ -263,6 +263,32 @@ What misses or leaves its window (bold above):
   Fix: none yet. A smaller Rt costs string current at ff, which already reaches 1.077 mA at
   ff_hot_bcs, more than the 1.01 mA at the lock's ff_cold.
 
+### Crossing runs with the package and the clamp
+
+`make crossing` on commit c150593 (pa_sp, pa_idle, bias_loop, cgdiv_check, clamp_loop,
+pa_power_ratio at the eight crossings; pa_power extracted, the other cells schematic, every bench
+in the package), and pa_sweep at ff_hot_1v7 and ss_cold_2v1 (`signoff sim study/crossing.toml
+pa_sweep`), where the two-diode foot had left its window:
+
+| corner | s21 dB | s11 dB | mu_min | mu_band | iq_ps mA | bias_pm deg | vcg_ps V | clamp | clamp_pm deg | tau ns |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_bcs | 18.39 | -13.34 | 1.012 | 1.140 | 29.79 | 79.1 | 1.632 | idle | 180 | 6.7 |
+| ss_cold_wcs | 23.27 | -13.19 | 1.017 | 1.184 | 29.65 | 77.0 | 1.643 | idle | 180 | 7.0 |
+| ff_cold_wcs | 24.65 | -11.96 | 1.017 | 1.182 | 30.28 | 76.4 | 1.401 | on | 56.3 | 2.9 |
+| ff_hot_bcs | 19.24 | -12.68 | 1.012 | 1.139 | 30.35 | 78.4 | 1.649 | on | 45.9 | 3.3 |
+| ff_hot_1v7 | 18.47 | -13.94 | 1.017 | 1.188 | 30.05 | 77.7 | 1.645 | idle | 180 | 6.3 |
+| ff_cold_1v7 | 23.39 | -11.61 | 1.012 | 1.134 | 29.92 | 77.4 | 1.482 | on | 51.9 | 3.9 |
+| ss_cold_2v1 | 24.44 | -10.66 | 1.012 | 1.134 | 30.08 | 77.8 | 1.561 | on | 48.0 | 3.3 |
+| ss_hot_2v1 | 19.23 | -12.83 | 1.017 | 1.188 | 30.17 | 77.8 | 1.883 | on | 57.2 | 5.7 |
+
+Every row these benches judge is met at every crossing (gain at least 18.39 dB, Mu at least 1.012,
+mu_band at least 1.134, S11 at most -10.66 dB, iq_ps 29.65-30.35 mA, bias_pm at least 76.4 degrees,
+the replica's ratio 11.00, clamp_pm at least 45.9 degrees at ff_hot_bcs, the thinnest margin). The
+line now stays in its window where the foot left it: ff_hot_1v7 1.645 V (was 1.454), ss_cold_2v1
+1.561 V (was 1.882). pa_sweep there: ff_hot_1v7 OP1dB 14.40 dBm, PAE 19.23 %, hv 2.744 V, lv 1.005
+V; ss_cold_2v1 OP1dB 14.58 dBm, PAE 19.47 %, hv 3.283 V, lv 1.003 V: every row met. Not run:
+pa_sweep at ss_hot_2v1, where the clamp holds the line at 1.883 V.
+
 ## Closing the corners (attempts)
 
 The re-sized design on the extracted core (schematic cells, pa_power drawn and extracted with C
@@ -544,7 +570,8 @@ the package's counts, the ground wires, the substrate and the networks as parame
     the clamp (note 44), which follows M4's capability rather than the load.
 43. **HD2 at ff_cold, -35.3 dBc with the new termination** (pa_sweep, limit -30 dBc): the 2f0 trap
     with L2 0.3 nH still shorts 2f0 (|Zd(2f0)| 0.95-2.10 ohm, row z2f0 met), with less margin.
-    {HD2}
+    The CI run of c150593: -35.39 dBc at ff_cold, -37.27 at ss_cold, -40.61 at ss_hot, -43.49 at
+    ff_hot, -47.33 at tt; the row is met with 5.4 dB to spare at ff_cold.
 
 Kit resistors. Rin and Rdmp are rppd and the driver's supply resistor (3 ohm) and the bypass's
 damping (1 ohm) rsil, through two wrappers in `spice/networks.spice` (rpoly, rsilr) that size the
@@ -648,9 +675,37 @@ vcg_ps's sigma over 30 samples at tt 4.58 mV (row vcg_mismatch, at most 5 mV); t
     tt then gave the same figures to four digits (15.7845 dBm, 23.737 %, 3.152 V) and ss_hot ended
     in 14 minutes.
 
+50. **With en low at ss_cold a node is not held** (CI run of c150593, pa_idle's en-low phase): an
+    sg13_lv device sees 0.149 V and an sg13_hv device 1.906 V, above the 1.7 V supply, while every
+    other corner reads at most 2.7 mV and the supply; the run notes that pa_idle's operating point
+    converged only by ngspice's transient fallback. Cause: not yet found (the clamp's inner nodes
+    p, s and x and the hold node are the new high-impedance nodes with en low). Both figures are
+    within the stress limits; it stays open.
+51. **CI takes 31-32 minutes, over the 30 asked of it.** The first CI run of this design
+    (e540a5d, eight jobs): the sign-off's spec check 20.5 minutes (pa_sweep 18 minutes a corner
+    with the package; cgdiv_check's 30 mismatch samples of a 1.5 us transient on the extracted
+    core ran last), the faults 11.2 minutes (the faults share the jobs, two each, and the model
+    fault's five corners ran in three waves of 3.7 minutes), 32 min 22 s in all. Attempt 1
+    (c150593): cgdiv_check's transient cut to 0.9 us (the same figures) and twelve jobs: faults
+    7.1 minutes, but the spec check 24.2 minutes (pa_sweep slower on shared cores), 31 min 56 s.
+    The work is bound by the extracted core's per-finger devices (note 26); the project's own
+    multi-finger extraction of pa_power for signoff is the lever, planned with the envelope model's
+    next revision.
+
 ## Records (make targets, not CI)
 
-Made on the design as committed (envelope model with q), eight to ten runs on the machine at once:
+The design with the package and the clamp (commit c150593), records made after its CI run:
+
+- `make trim CORNER=tt`: power-stage Iq 23.67 / 25.27 / 26.86 / 28.46 / 30.06 / 31.65 / 33.24 /
+  34.84 mA from code 000 to 111 (the row iq_ps reads missed at 000, 001 and 111, where the trim is
+  meant to leave the window); quiescent power 63.97-92.15 mW: the datasheet's trim table.
+- pa_sweep at ff_cold at the trim ends (`signoff sim signoff/piaro.toml pa_sweep --corner ff_cold
+  --at code=0,7`): code 000 hv 3.490 V, PAE 24.62 %, OP1dB 15.97 dBm, HD2 -34.17 dBc; code 111
+  hv 3.233 V, PAE 18.19 %, OP1dB 14.39 dBm. Both under the hv limit; code 000 over the 3.45 V
+  target.
+- The datasheet's plots (but the ACPR back-off) from the CI run's own run folders.
+
+The records below were made on the design before the package (commit 1e28abb):
 
 - `make sweep CORNER=C` at the five corners (pa_sweep, extracted; CSVs in build/, the datasheet's
   `doc/plots/gain_pae_corners.png` by `make corners`): OP1dB 17.57 / 14.52 / 16.35 / 19.04 / 17.95
