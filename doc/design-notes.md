@@ -688,6 +688,8 @@ vcg_ps's sigma over 30 samples at tt 4.58 mV (row vcg_mismatch, at most 5 mV); t
     fault's five corners ran in three waves of 3.7 minutes), 32 min 22 s in all. Attempt 1
     (c150593): cgdiv_check's transient cut to 0.9 us (the same figures) and twelve jobs: faults
     7.1 minutes, but the spec check 24.2 minutes (pa_sweep slower on shared cores), 31 min 56 s.
+    The same design at dad554a (documents only changed): 30 min 15 s (spec 22.8 minutes, faults
+    6.8), every figure of the results table equal.
     The work is bound by the extracted core's per-finger devices (note 26); the project's own
     multi-finger extraction of pa_power for signoff is the lever, planned with the envelope model's
     next revision.
