@@ -21,7 +21,7 @@ XC vdd 0 0 en iref vcgd vcg pa_cgdiv
 Vps vdd dps 0
 Vdr vdd ddr 0
 Vrd rd rdp 0
-XB vdd 0 iref en t2 t1 t0 rg rd vg_drv vg_ps vcg pa_bias
+XB vdd 0 iref en t2 t1 t0 rg rd vg_drv vg_ps vcg 0 pa_bias
 XP vg_ps dps vcg rgr rdp 0 pa_power
 XD vg_drv ddr vcgd 0 pa_driver
 * the RF networks' coupling capacitors at the two CS gates (AC ground at their far side)

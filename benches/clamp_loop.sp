@@ -31,7 +31,7 @@ Vt0 t0 0 0
 * test current into the line's bypass node
 Itst 0 xdut.f_ps dc {itst}
 Xdut vdd 0 0 en iref vcg_drv vcg_ps pa_cgdiv
-XB vb 0 iref en t2 t1 t0 rg rd g1 g3 vcg_ps pa_bias
+XB vb 0 iref en t2 t1 t0 rg rd g1 g3 vcg_ps 0 pa_bias
 Xps g3 vb vcg_ps rg rd 0 pa_power
 Xdrv g1 vb vcg_drv 0 pa_driver
 

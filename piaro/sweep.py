@@ -3,7 +3,8 @@
 The small-signal gain is the lowest step's; where both passes hold one Pin, the fine step wins.
 HD2, HD3, the stress scan and the option figures come from one window, the first step at or past
 compression (so the stage compressions add up to about amp_comp_db, not to 1 dB); --rest figures
-come from the lowest step. The table and CSV are written before the compression search.
+come from the lowest step, --fall figures from both. The table and CSV are written before the
+compression search.
 """
 
 import argparse
@@ -168,9 +169,9 @@ def third_harmonic(v, cycles, node):
     return abs(a[3]) / a1, phi
 
 
-def stage_figures(plan, comp, rest, comps, idcs, rests, troughs):
-    """The figures of the --comp, --idc, --rest and --trough options (DR13, DR15, DR16, DR18):
-    the window at compression is comp.step, the lowest step is rest."""
+def stage_figures(plan, comp, rest, comps, idcs, rests, troughs, falls=()):
+    """The figures of the --comp, --idc, --rest, --trough and --fall options: the window at
+    compression is comp.step, the lowest step is rest."""
     at, low = window_voltage(plan, comp.step.win), window_voltage(plan, rest.win)
     out = []
     if comps:
@@ -188,6 +189,8 @@ def stage_figures(plan, comp, rest, comps, idcs, rests, troughs):
         out.append((name, float(np.mean(low(node)))))
     for name, node in troughs:
         out.append((name, float(np.min(at(node)))))
+    for name, node in falls:
+        out.append((name, 1e3 * float(np.mean(low(node)) - np.mean(at(node)))))
     return out
 
 
@@ -226,6 +229,10 @@ def main(argv=None):
     ap.add_argument("--trough", action="append", default=[], metavar="NAME=NODE",
                     help="also print NAME = the least sample of V(NODE) over the window at "
                          "compression")
+    ap.add_argument("--fall", action="append", default=[], metavar="NAME=NODE",
+                    help="also print NAME = mean V(NODE) over the lowest step's window less its "
+                         "mean over the window at compression, in mV (positive when the node "
+                         "falls under drive, e.g. a bias node that a rectified RF pulls down)")
     args = ap.parse_args(argv)
     tones = named_nodes(args.tone, "--tone", 1)
     acrosses = named_nodes(args.tone_across, "--tone-across", 2)
@@ -235,6 +242,7 @@ def main(argv=None):
     rests = named_nodes(args.rest, "--rest", 1)
     h3s = named_nodes(args.h3, "--h3", 2)
     troughs = named_nodes(args.trough, "--trough", 1)
+    falls = named_nodes(args.fall, "--fall", 1)
 
     run = run_dir(args.dir)
     root = args.root or os.getcwd()
@@ -268,7 +276,7 @@ def main(argv=None):
     for name, node, ref in h3s:
         ratio, phi = third_harmonic(volts(node) - volts(ref), plan.cycles, node)
         figures += [(name, ratio), (name + "_deg", phi)]
-    figures += stage_figures(plan, comp, used[0], comps, idcs, rests, troughs)
+    figures += stage_figures(plan, comp, used[0], comps, idcs, rests, troughs, falls)
     seen = set()
     for name, v in figures:
         if name in seen:

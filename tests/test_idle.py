@@ -1,4 +1,4 @@
-"""pa_idle post (piaro.idle): the stress scan of the en-low window."""
+"""pa_idle post (piaro.idle): the operating point's check and the stress scan of the en-low window."""
 
 import os
 import subprocess
@@ -38,9 +38,12 @@ def test_idle_off_stress():
     assert fig["voff_hv_max_v"] == pytest.approx(exp_hv, abs=1e-6)
     scans = [ln for ln in r.stdout.splitlines() if ln.startswith("scan: ")]
     assert len(scans) == len(mc.EXPECTED_DEVICES)
+    assert "op: dynamic gmin stepping, no transient fallback" in r.stdout.splitlines()
 
 
-def _copy_case(tmp_path, plan_edit=None, window_edit=None):
+def _copy_case(tmp_path, plan_edit=None, window_edit=None, log=None):
+    """idle_off in tmp_path, with its plan and window edited, or another log as run.log
+    (None: idle_off's own; False: none)."""
     src = CASES / "idle_off"
     plan = (src / "idle_plan.txt").read_text()
     win = (src / "off.dat").read_text()
@@ -50,7 +53,32 @@ def _copy_case(tmp_path, plan_edit=None, window_edit=None):
         win = window_edit(win)
     (tmp_path / "idle_plan.txt").write_text(plan)
     (tmp_path / "off.dat").write_text(win)
+    if log is not False:
+        (tmp_path / "run.log").write_text((log or src / "run.log").read_text())
     return tmp_path
+
+
+def test_idle_op_newton(tmp_path):
+    """A log without stepping notes: the operating point came from Newton's first try."""
+    d = _copy_case(tmp_path, log=CASES / "idle_logs" / "newton.log")
+    r = run("--dir", d, "--root", CASES / "netlist")
+    assert r.returncode == 0, r.stderr
+    assert "op: Newton, no transient fallback" in r.stdout.splitlines()
+
+
+@pytest.mark.parametrize("log,msg", [
+    (CASES / "idle_logs" / "fallback.log", "fell back to a transient operating point"),
+    (CASES / "idle_logs" / "cut.log", "no 'Initial Transient Solution' table"),
+    (False, "ngspice log not found"),
+])
+def test_idle_op_refused(tmp_path, log, msg):
+    """A run whose operating point came from ngspice's transient fallback, whose log stops
+    before the operating point, or has no log, is refused: no scan, no figure, exit status 2."""
+    d = _copy_case(tmp_path, log=log)
+    r = run("--dir", d, "--root", CASES / "netlist")
+    assert r.returncode == 2
+    assert msg in r.stderr, r.stderr
+    assert r.stdout == ""
 
 
 def _jitter(text):

@@ -75,7 +75,19 @@ def test_stage_options_leave_the_other_figures_alone(staged):
     assert base and all(staged[k] == v for k, v in base.items())
 
 
+def test_fall_is_the_lowest_steps_mean_less_the_compression_steps():
+    """--fall on the power-stage gate, whose mean rises with drive in the case: a negative fall,
+    in mV, from the same step definitions as the case."""
+    r = run("--fall", "g3_fall_mv=xdut.gps")
+    assert r.returncode == 0, r.stderr
+    low = min(mc.COARSE + mc.FINE)
+    exp = 1e3 * (mc.stage_dc(low)[2] - mc.stage_dc(mc.expected_sweep()["step_pin"])[2])
+    assert exp < 0
+    assert figures(r.stdout)["g3_fall_mv"] == pytest.approx(exp, abs=1e-3)
+
+
 @pytest.mark.parametrize("opt,msg", [
+    (("--fall", "x=no.such.node"), "missing node no.such.node"),
     (("--idc", "x=isupp"), "isupp is not a `column =` of the plan"),
     (("--comp", "x=xdut.rd,xdut.dps"), "node xdut.rd: no f0 tone"),
     (("--rest", "x=no.such.node"), "missing node no.such.node"),

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {pa_bias: replica bias of Piaro's two cascode stages (reference mirror with trim, replica loop, Rb/Cb feeds, enable)} -700 -1200 0 0 0.35 0.35 {}
-T {Ports in .subckt order (sim_pinnumber): vdd vss iref en t2 t1 t0 rg rd vg_drv vg_ps vcg} -700 -1160 0 0 0.25 0.25 {}
+T {Ports in .subckt order (sim_pinnumber): vdd vss iref en t2 t1 t0 rg rd vg_drv vg_ps vcg vss_ps} -700 -1160 0 0 0.25 0.25 {}
 T {All devices are sg13_hv: each touches vdd, en, a trim bit or an en-derived node, or spans more than 1.5 V with en low (DR6).} -700 -1130 0 0 0.25 0.25 {}
 T {Loop: rg -> replica CS (pa_power) -> rd -> MPC (folded CG) -> rg. MPM sources 28.3 x I(MPD) = 2.83 mA into rd, MNF sinks 0.1 mA at rg: the replica carries 2.73 mA (N = 11, Iq 30 mA).} -700 -1100 0 0 0.25 0.25 {}
 T {Dominant pole at rg (CBPS + CBDRV, 10 pF); rd is low-impedance (1/gm of MPC). PM 80 deg, UGF 68-109 MHz over the five corners (benches/bias_loop.sp).} -700 -1070 0 0 0.25 0.25 {}
@@ -21,6 +21,7 @@ C {iopin.sym} -660 -760 0 0 {name=p9 lab=rd sim_pinnumber=9}
 C {iopin.sym} -660 -730 0 0 {name=p10 lab=vg_drv sim_pinnumber=10}
 C {iopin.sym} -660 -700 0 0 {name=p11 lab=vg_ps sim_pinnumber=11}
 C {iopin.sym} -660 -670 0 0 {name=p12 lab=vcg sim_pinnumber=12}
+C {iopin.sym} -660 -640 0 0 {name=p13 lab=vss_ps sim_pinnumber=13}
 T {Enable inverter} -700 -620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -500 -500 0 0 {name=MPI
 l=0.45u
@@ -470,14 +471,14 @@ Rb (10 pF in about 10 ns)} 1700 360 0 0 0.2 0.2 {}
 T {Gate feeds: Cb at rg (before Rb), Rb to each CS gate} 1450 20 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 160 0 0 {name=CBPS model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 130 0 1 {name=l105 sig_type=std_logic lab=rg}
-C {lab_pin.sym} 1500 190 0 1 {name=l106 sig_type=std_logic lab=vss}
-T {Cb 5 pF: with CBDRV the loop's dominant pole;
-at 4.8 GHz 3.3 ohm against Rb's 2 k: the RF
-at a gate reaches rg 55 dB down} 1470 220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 190 0 1 {name=l106 sig_type=std_logic lab=vss_ps}
+T {Cb 5 pF to vss_ps, the replica's source: with CBDRV the loop's dominant pole;
+at 4.8 GHz 3.3 ohm against Rb's 2 k: the RF at a gate reaches rg 55 dB down,
+and no RF across the ground split reaches the replica's gate-source} 1470 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 160 0 0 {name=CBDRV model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 130 0 1 {name=l107 sig_type=std_logic lab=rg}
-C {lab_pin.sym} 2100 190 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {Cb 5 pF, beside RBDRV} 2070 220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2100 190 0 1 {name=l108 sig_type=std_logic lab=vss_ps}
+T {Cb 5 pF, beside RBDRV, to vss_ps as CBPS (rg bridges no RF between the grounds)} 2070 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2700 160 0 0 {name=RBPS
 w=1u
 l=7.5u
@@ -557,14 +558,14 @@ T {CWIR: iref, the nmos legs' gate line: reference, fixed and trim legs, fold si
 1 um Metal2: 18 fF (the pin's run from the pad is the top level's).} -420 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -500 1400 0 0 {name=CWEB
 model=cparasitic
-C=13f
+C=18f
 spiceprefix=X
 }
 N -500 1370 -500 1350 {lab=enb}
 C {lab_pin.sym} -500 1350 0 1 {name=l121 sig_type=std_logic lab=enb}
 N -500 1430 -500 1450 {lab=vss}
 C {lab_pin.sym} -500 1450 0 1 {name=l122 sig_type=std_logic lab=vss}
-T {CWEB: enb to the gates of MSREF, MSRD and MSRG across the cell, about 150 um of 1 um Metal2: 13 fF.} -420 1370 0 0 0.2 0.2 {}
+T {CWEB: enb to the gates of MSREF, MSRD, MSRG and the legs' en-low switches across the cell, about 200 um of 1 um Metal2: 18 fF.} -420 1370 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -500 1550 0 0 {name=CWGD
 model=cparasitic
 C=26f
@@ -656,3 +657,191 @@ C {lab_pin.sym} -480 2650 0 1 {name=lh17 sig_type=std_logic lab=hold}
 N -480 2730 -480 2750 {lab=vss}
 C {lab_pin.sym} -480 2750 0 1 {name=lh18 sig_type=std_logic lab=vss}
 T {CWH: hold, about 100 um of 1 um metal2: 10 fF.} -280 2660 0 0 0.2 0.2 {}
+T {En-low drive: every inner node of the legs, the fold sink and the mirror held at a rail or at iref, none left to leakage} -700 2900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -500 3050 0 0 {name=MSYFIX
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N -480 3020 -480 2990 {lab=yfix}
+C {lab_pin.sym} -480 2990 0 1 {name=le1 sig_type=std_logic lab=yfix}
+N -480 3080 -480 3110 {lab=iref}
+C {lab_pin.sym} -480 3110 0 1 {name=le2 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -520 3050 0 0 {name=le3 sig_type=std_logic lab=enb}
+N -480 3050 -380 3050 {lab=vss}
+C {lab_pin.sym} -380 3050 0 1 {name=le4 sig_type=std_logic lab=vss}
+T {en low: yfix to iref, so MSFIX (off by en) takes the supply at Vgs < 0
+and MNFIXC none; 1u: leakage only, and off at Vgs < 0 with en high} -300 3010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 3050 0 0 {name=MPYT2
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 520 3020 520 2990 {lab=vdd}
+C {lab_pin.sym} 520 2990 0 1 {name=le5 sig_type=std_logic lab=vdd}
+N 520 3080 520 3110 {lab=yt2}
+C {lab_pin.sym} 520 3110 0 1 {name=le6 sig_type=std_logic lab=yt2}
+C {lab_pin.sym} 480 3050 0 0 {name=le7 sig_type=std_logic lab=en}
+N 520 3050 620 3050 {lab=vdd}
+C {lab_pin.sym} 620 3050 0 1 {name=le8 sig_type=std_logic lab=vdd}
+T {en low: yt2 to vdd, vc's level, so MST2 holds no voltage
+whatever its gate; 1u, the cell's smallest switch: it carries leakage only} 700 3010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 3050 0 0 {name=MPYT1
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 1520 3020 1520 2990 {lab=vdd}
+C {lab_pin.sym} 1520 2990 0 1 {name=le9 sig_type=std_logic lab=vdd}
+N 1520 3080 1520 3110 {lab=yt1}
+C {lab_pin.sym} 1520 3110 0 1 {name=le10 sig_type=std_logic lab=yt1}
+C {lab_pin.sym} 1480 3050 0 0 {name=le11 sig_type=std_logic lab=en}
+N 1520 3050 1620 3050 {lab=vdd}
+C {lab_pin.sym} 1620 3050 0 1 {name=le12 sig_type=std_logic lab=vdd}
+T {en low: yt1 to vdd, vc's level, so MST1 holds no voltage
+whatever its gate; 1u, the cell's smallest switch: it carries leakage only} 1700 3010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 3050 0 0 {name=MPYT0
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 2520 3020 2520 2990 {lab=vdd}
+C {lab_pin.sym} 2520 2990 0 1 {name=le13 sig_type=std_logic lab=vdd}
+N 2520 3080 2520 3110 {lab=yt0}
+C {lab_pin.sym} 2520 3110 0 1 {name=le14 sig_type=std_logic lab=yt0}
+C {lab_pin.sym} 2480 3050 0 0 {name=le15 sig_type=std_logic lab=en}
+N 2520 3050 2620 3050 {lab=vdd}
+C {lab_pin.sym} 2620 3050 0 1 {name=le16 sig_type=std_logic lab=vdd}
+T {en low: yt0 to vdd, vc's level, so MST0 holds no voltage
+whatever its gate; 1u, the cell's smallest switch: it carries leakage only} 2700 3010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -500 3300 0 0 {name=MSNFIX
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N -480 3270 -480 3240 {lab=nfix}
+C {lab_pin.sym} -480 3240 0 1 {name=le17 sig_type=std_logic lab=nfix}
+N -480 3330 -480 3360 {lab=iref}
+C {lab_pin.sym} -480 3360 0 1 {name=le18 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -520 3300 0 0 {name=le19 sig_type=std_logic lab=enb}
+N -480 3300 -380 3300 {lab=vss}
+C {lab_pin.sym} -380 3300 0 1 {name=le20 sig_type=std_logic lab=vss}
+T {en low: nfix to iref, so MNFIXC takes the supply at Vgs = 0
+(least leakage) and MNFIX none; 1u: leakage only, and off at Vgs < 0 with en high} -300 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 3300 0 0 {name=MSNT2
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 520 3270 520 3240 {lab=nt2}
+C {lab_pin.sym} 520 3240 0 1 {name=le21 sig_type=std_logic lab=nt2}
+N 520 3330 520 3360 {lab=iref}
+C {lab_pin.sym} 520 3360 0 1 {name=le22 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 480 3300 0 0 {name=le23 sig_type=std_logic lab=enb}
+N 520 3300 620 3300 {lab=vss}
+C {lab_pin.sym} 620 3300 0 1 {name=le24 sig_type=std_logic lab=vss}
+T {en low: nt2 to iref, so MNT2C takes the supply at Vgs = 0
+(least leakage) and MNT2 none; 1u: leakage only, and off at Vgs < 0 with en high} 700 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 3300 0 0 {name=MSNT1
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 1520 3270 1520 3240 {lab=nt1}
+C {lab_pin.sym} 1520 3240 0 1 {name=le25 sig_type=std_logic lab=nt1}
+N 1520 3330 1520 3360 {lab=iref}
+C {lab_pin.sym} 1520 3360 0 1 {name=le26 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1480 3300 0 0 {name=le27 sig_type=std_logic lab=enb}
+N 1520 3300 1620 3300 {lab=vss}
+C {lab_pin.sym} 1620 3300 0 1 {name=le28 sig_type=std_logic lab=vss}
+T {en low: nt1 to iref, so MNT1C takes the supply at Vgs = 0
+(least leakage) and MNT1 none; 1u: leakage only, and off at Vgs < 0 with en high} 1700 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 3300 0 0 {name=MSNT0
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 2520 3270 2520 3240 {lab=nt0}
+C {lab_pin.sym} 2520 3240 0 1 {name=le29 sig_type=std_logic lab=nt0}
+N 2520 3330 2520 3360 {lab=iref}
+C {lab_pin.sym} 2520 3360 0 1 {name=le30 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 2480 3300 0 0 {name=le31 sig_type=std_logic lab=enb}
+N 2520 3300 2620 3300 {lab=vss}
+C {lab_pin.sym} 2620 3300 0 1 {name=le32 sig_type=std_logic lab=vss}
+T {en low: nt0 to iref, so MNT0C takes the supply at Vgs = 0
+(least leakage) and MNT0 none; 1u: leakage only, and off at Vgs < 0 with en high} 2700 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -500 3550 0 0 {name=MSX0
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N -480 3520 -480 3490 {lab=x0}
+C {lab_pin.sym} -480 3490 0 1 {name=le33 sig_type=std_logic lab=x0}
+N -480 3580 -480 3610 {lab=vss}
+C {lab_pin.sym} -480 3610 0 1 {name=le34 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -520 3550 0 0 {name=le35 sig_type=std_logic lab=enb}
+N -480 3550 -380 3550 {lab=vss}
+C {lab_pin.sym} -380 3550 0 1 {name=le36 sig_type=std_logic lab=vss}
+T {en low: x0 to vss, MN0C and MN0 at zero volts
+(iref within 40 mV of vss); 1u: leakage only} -300 3510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 3550 0 0 {name=MSXF
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 520 3520 520 3490 {lab=xf}
+C {lab_pin.sym} 520 3490 0 1 {name=le37 sig_type=std_logic lab=xf}
+N 520 3580 520 3610 {lab=vss}
+C {lab_pin.sym} 520 3610 0 1 {name=le38 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 480 3550 0 0 {name=le39 sig_type=std_logic lab=enb}
+N 520 3550 620 3550 {lab=vss}
+C {lab_pin.sym} 620 3550 0 1 {name=le40 sig_type=std_logic lab=vss}
+T {en low: xf to vss beside rg (MSRG), MNFC and MNF
+at zero volts; 1u: leakage only} 700 3510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 3550 0 0 {name=MPPA
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 1520 3520 1520 3490 {lab=vdd}
+C {lab_pin.sym} 1520 3490 0 1 {name=le41 sig_type=std_logic lab=vdd}
+N 1520 3580 1520 3610 {lab=pa}
+C {lab_pin.sym} 1520 3610 0 1 {name=le42 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 1480 3550 0 0 {name=le43 sig_type=std_logic lab=en}
+N 1520 3550 1620 3550 {lab=vdd}
+C {lab_pin.sym} 1620 3550 0 1 {name=le44 sig_type=std_logic lab=vdd}
+T {en low: pa to vdd beside vc (MPOFF), MPD and MPB
+at zero volts; 1u: leakage only} 1700 3510 0 0 0.2 0.2 {}

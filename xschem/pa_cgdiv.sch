@@ -15,7 +15,7 @@ Above Vref the stack's current, mirrored 1:1 by MPS/MPO, lifts g and throttles M
 Loop: g is the dominant node; the line's 40 pF sits behind RTP, whose zero at RTP x 40 pF gives the phase (benches/clamp_loop.sp).
 LEVEL ELEMENT: MT's width sets Vref at every corner (study/clamp_study.sp steps it).
 Driver line (vcg_drv): the string on a two-diode foot, unchanged.
-en low: MHS and MHD open, both lines, g, x and the feet pulled to vss; pa_bias shorts iref, so the clamp's reference is off too.
+en low: MHS and MHD open, both lines, g, x, the feet and the mirrors' inner nodes ng, nx pulled to vss, the sense mirror's p and kb pulled to vdd; pa_bias shorts iref, so the clamp's reference is off too.
 Every MOS is sg13_hv: each has a terminal at vdd, en or en_b, or can span more than 1.5 V with en low.
 Ports in .subckt order (sim_pinnumber): vdd vss vss_ps en iref vcg_drv vcg_ps. vss_ps: the power stage's ground, return of the line's bypass.
 Figures: benches/cgdiv_check.sp (levels, currents, settling, en low, slope, impedance), benches/clamp_loop.sp (phase margin).} -600 -1250 0 0 0.2 0.2 {}
@@ -481,6 +481,70 @@ C {lab_pin.sym} -180 1350 0 1 {name=lp103 sig_type=std_logic lab=x}
 N -180 1430 -180 1450 {lab=vss}
 C {lab_pin.sym} -180 1450 0 1 {name=lp104 sig_type=std_logic lab=vss}
 T {CWX: x, MK's gate strap and MKC, about 150 um of 1 um metal2: 15 fF.} 20 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 1600 0 0 {name=MPH
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N -180 1570 -180 1550 {lab=vdd}
+C {lab_pin.sym} -180 1550 0 1 {name=lzMPH1 sig_type=std_logic lab=vdd}
+N -180 1630 -180 1650 {lab=p}
+C {lab_pin.sym} -180 1650 0 1 {name=lzMPH2 sig_type=std_logic lab=p}
+N -180 1600 -90 1600 {lab=vdd}
+C {lab_pin.sym} -90 1600 0 1 {name=lzMPH3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -220 1600 0 0 {name=lzMPH4 sig_type=std_logic lab=en}
+T {MPH: holds p at vdd with en low (the sense mirror MPS/MPO/MPK off), where MS alone left it floating below vdd; 2u: off, its drain adds under 1 % to p.} 0 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 1750 0 0 {name=MKH
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N -180 1720 -180 1700 {lab=vdd}
+C {lab_pin.sym} -180 1700 0 1 {name=lzMKH1 sig_type=std_logic lab=vdd}
+N -180 1780 -180 1800 {lab=kb}
+C {lab_pin.sym} -180 1800 0 1 {name=lzMKH2 sig_type=std_logic lab=kb}
+N -180 1750 -90 1750 {lab=vdd}
+C {lab_pin.sym} -90 1750 0 1 {name=lzMKH3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -220 1750 0 0 {name=lzMKH4 sig_type=std_logic lab=en}
+T {MKH: holds kb at vdd with en low (MPB/MPBO off), where MKC alone left it floating; 2u, as MPH.} 0 1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 1900 0 0 {name=MGN
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N -180 1870 -180 1850 {lab=ng}
+C {lab_pin.sym} -180 1850 0 1 {name=lzMGN1 sig_type=std_logic lab=ng}
+N -180 1930 -180 1950 {lab=vss}
+C {lab_pin.sym} -180 1950 0 1 {name=lzMGN2 sig_type=std_logic lab=vss}
+N -180 1900 -90 1900 {lab=vss}
+C {lab_pin.sym} -90 1900 0 1 {name=lzMGN3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -220 1900 0 0 {name=lzMGN4 sig_type=std_logic lab=en_b}
+T {MGN: empties ng, between NGC and NG, with en low, which the two off devices alone leave floating; 2u: off, it leaks pA into the mirror.} 0 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 2050 0 0 {name=MXN
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N -180 2020 -180 2000 {lab=nx}
+C {lab_pin.sym} -180 2000 0 1 {name=lzMXN1 sig_type=std_logic lab=nx}
+N -180 2080 -180 2100 {lab=vss}
+C {lab_pin.sym} -180 2100 0 1 {name=lzMXN2 sig_type=std_logic lab=vss}
+N -180 2050 -90 2050 {lab=vss}
+C {lab_pin.sym} -90 2050 0 1 {name=lzMXN3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -220 2050 0 0 {name=lzMXN4 sig_type=std_logic lab=en_b}
+T {MXN: empties nx, between NXC and NX, with en low; 2u, as MGN.} 0 2010 0 0 0.2 0.2 {}
 T {Driver line (vcg_drv)} 680 -620 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -520 0 0 {name=MHD
 l=0.45u

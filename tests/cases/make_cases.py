@@ -13,7 +13,10 @@ Writes (each file's first line names this generator):
   no_compression/       a sweep of a linear amplifier (never compresses)
   bad_*/                sweep runs with one fault each (grid, cycles, node, empty,
                         plan line, NaN)
-  idle_off/             a pa_idle en-low run (DC window, not whole cycles)
+  idle_off/             a pa_idle en-low run (DC window, not whole cycles), its ngspice log
+                        with an operating point found by gmin stepping
+  idle_logs/            pa_idle ngspice log excerpts: the transient fallback, Newton, a log
+                        cut before the operating point
   sp_*.dat              S-parameter files with a known Mu
   netlist_bad_*/        netlists with one fault each
   netlist_nested_scope/ two cells with nested .subckt definitions of one name
@@ -596,6 +599,14 @@ def write_all(out):
         fh.write(GEN + "\n* en-low DC node voltages of idle_off (dps wobbles +-10 mV)\n")
         for n, v in off.items():
             fh.write(f"{n} {v:g}\n")
+    with open(os.path.join(d, "run.log"), "w") as fh:
+        fh.write(GEN + "\n" + idle_log(IDLE_GMIN))
+    d = os.path.join(out, "idle_logs")
+    os.makedirs(d, exist_ok=True)
+    for name, notes, table in (("fallback.log", IDLE_FALLBACK, True), ("newton.log", [], True),
+                               ("cut.log", [], False)):
+        with open(os.path.join(d, name), "w") as fh:
+            fh.write(GEN + "\n" + idle_log(notes, table))
 
     # S-parameters
     write_sp(os.path.join(out, "sp_series_l.dat"), F_ON_GRID, sp_series_l)
@@ -630,6 +641,29 @@ def write_all(out):
     with open(p, "w") as fh:
         fh.write(text.replace("xcg vdd gnd en vcgd vcgp pa_cgdiv\n", ""))
     write_nested_scope(out)
+
+
+# ---------------------------------------------------------------- pa_idle logs
+# ngspice's notes on the way to an operating point (cktop.c), as in a pa_idle run.log
+IDLE_GMIN = ["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"]
+IDLE_FALLBACK = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+                 "Note: Starting true gmin stepping", "Warning: True gmin stepping failed",
+                 "Note: Starting source stepping", "Warning: source stepping failed",
+                 "Note: Transient op started", "Note: Transient op finished successfully"]
+
+
+def idle_log(notes, table=True):
+    """A pa_idle run.log excerpt: the circuit's lines, the operating point's notes, and (unless
+    the log is cut there) the first rows of the operating point's table."""
+    head = ["", "Circuit: * run at ss, 1.7 v, -40 c, res bcs, cap bcs, hbt bcs", "",
+            "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000", "",
+            "Using SPARSE 1.3 as Direct Linear Solver"]
+    rows = ["", "Initial Transient Solution", "--------------------------", "",
+            "Node                                   Voltage",
+            "----                                   -------",
+            "vs                                         1.7",
+            "xdut.xbias.yt1                       -0.206372"]
+    return "\n".join(head + list(notes) + (rows if table else [])) + "\n"
 
 
 NESTED_SCOPE = f"""{GEN_SPICE}
