@@ -21,6 +21,9 @@ ROWS = OrderedDict([
     ("vdd_rf", "f0 on the chip's vdd at OP1dB, V (<= 0.1, own row)"),
     ("z2f0", "drain impedance at 2f0, ohm (<= 3, own row)"),
     ("mu_band", "least Mu 2-8 GHz (>= 1.05, own row)"),
+    ("op1db_lgnd", "OP1dB, ground wires scaled 1.5, dBm (>= 13, own row)"),
+    ("drv_comp", "driver's compression at OP1dB, dB (<= 0.1, own row)"),
+    ("rg_fall", "rg's DC fall under drive, mV (-5 to 5, own row)"),
     ("clamp_pm", "clamp loop PM, deg (>= 45, own row; 180: no crossover)"),
     ("vcg_tau", "vcg_ps 63 % from 0 V after en, ns (<= 20, own row)"),
     ("vcg_settle", "vcg_ps within 1 % after en, ns (<= 20, own row)"),
@@ -43,7 +46,7 @@ def main(path="build/signoff/piaro/spec/values.csv"):
         got = vals.get(row, [])
         cells = []
         for c in CORNERS:
-            v = [x for w, x in got if w == c or w.startswith(c + " sample") or w.startswith(c + ",")]
+            v = [x for w, x in got if w.split(" ")[0].rstrip(",") == c]
             if not v:
                 cells.append("")
             elif len(v) == 1:

@@ -12,10 +12,11 @@ plays M3's knee: the stack carries the reference current (a copy of pa_bias's re
 Vref, so Vref follows M4's capability over process, temperature and supply, and is above vdd at ss_hot (the clamp cannot engage there).
 Above Vref the stack's current, mirrored 1:1 by MPS/MPO, lifts g and throttles MHP (the line's clamp in DC, no current wasted in a sink);
 10 % further up MPK lifts x and the wide sink MK pulls r down, and MKC/MPB/MPBO let the sink's current throttle MHP at once.
-Loop: g is the dominant node; the line's 40 pF sits behind RTP, whose zero at RTP x 40 pF gives the phase (benches/clamp_loop.sp).
+Loops: g (the pass's loop) and x (the sink's) are the dominant nodes, the line's 40 pF behind RTP the second low pole; RGZ/CGZ at g and RXZ/CXZ at x
+make those nodes resistive where the loops cross over, and RTP's zero with the 40 pF adds phase (benches/clamp_loop.sp).
 LEVEL ELEMENT: MT's width sets Vref at every corner (study/clamp_study.sp steps it).
 Driver line (vcg_drv): the string on a two-diode foot, unchanged.
-en low: MHS and MHD open, both lines, g, x, the feet and the mirrors' inner nodes ng, nx pulled to vss, the sense mirror's p and kb pulled to vdd; pa_bias shorts iref, so the clamp's reference is off too.
+en low: MHS and MHD open, both lines, g, x (gz, xz through RGZ, RXZ), the feet and the mirrors' inner nodes ng, nx pulled to vss, the sense mirror's p and kb pulled to vdd; pa_bias shorts iref, so the clamp's reference is off too.
 Every MOS is sg13_hv: each has a terminal at vdd, en or en_b, or can span more than 1.5 V with en low.
 Ports in .subckt order (sim_pinnumber): vdd vss vss_ps en iref vcg_drv vcg_ps. vss_ps: the power stage's ground, return of the line's bypass.
 Figures: benches/cgdiv_check.sp (levels, currents, settling, en low, slope, impedance), benches/clamp_loop.sp (phase margin).} -600 -1250 0 0 0.2 0.2 {}
@@ -130,7 +131,7 @@ N -2380 -180 -2380 -200 {lab=r}
 C {lab_pin.sym} -2380 -200 0 1 {name=lp23 sig_type=std_logic lab=r}
 N -2380 -120 -2380 -100 {lab=f_ps}
 C {lab_pin.sym} -2380 -100 0 1 {name=lp24 sig_type=std_logic lab=f_ps}
-T {RTP: top leg, 50 ohm: with the 40 pF its zero (80 MHz) is the clamp loop's phase; string top MHP + MHS + RTP about 100 ohm at ss_hot, tau 4.5 ns.} -2180 -190 0 0 0.2 0.2 {}
+T {RTP: top leg, 50 ohm: with the 40 pF its zero (80 MHz) adds phase to the clamp's loops; string top MHP + MHS + RTP about 100 ohm at ss_hot, tau 4.5 ns.} -2180 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -2380 0 0 0 {name=RBP
 w=2u
 l=19.73u
@@ -229,8 +230,8 @@ C {lab_pin.sym} -1280 -550 0 1 {name=lp42 sig_type=std_logic lab=r}
 T {VBRK: 0 V, the clamp loop's break point for benches/clamp_loop.sp (MS's gate, high impedance, on the r side).} -1080 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1300 -450 0 0 {name=MS
 l=1.35u
-w=24u
-ng=4
+w=42u
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -242,7 +243,7 @@ C {lab_pin.sym} -1280 -400 0 1 {name=lp44 sig_type=std_logic lab=s}
 N -1280 -450 -1190 -450 {lab=vss}
 C {lab_pin.sym} -1190 -450 0 1 {name=lp45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1320 -450 0 0 {name=lp46 sig_type=std_logic lab=sr}
-T {MS: replica of M4 at 1.5 times M4's peak current per square (600 uA in 24u/1.35u), three times M4's length against the kit's 3 nm length error per instance; the shorter 24u/0.9u left ff_cold at 1.30 V and 28u/1.8u cost the loop's margin; 32 um2 hold vcg_ps's sigma at 4.6 mV.} -1100 -490 0 0 0.2 0.2 {}
+T {MS: replica of M4 (600 uA in 42u/1.35u, 0.86 times M4's peak current per square): its density sets the level at ff_cold against ff_hot, three times M4's length against the kit's 3 nm length error per instance, 57 um2 for vcg_ps's sigma.} -1100 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1300 -300 0 0 {name=MT
 l=1.35u
 w=26u
@@ -258,7 +259,7 @@ C {lab_pin.sym} -1280 -250 0 1 {name=lp48 sig_type=std_logic lab=vss}
 N -1280 -300 -1190 -300 {lab=vss}
 C {lab_pin.sym} -1190 -300 0 1 {name=lp49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1320 -300 0 0 {name=lp50 sig_type=std_logic lab=vdd}
-T {MT: triode, gate on vdd: M3's knee under the replica (0.12-0.26 V), higher on slow, hot or low-supply parts. LEVEL ELEMENT: 26u; 1u wider lowers Vref about 6 mV at ff_cold and 14 mV at ff_hot.} -1100 -340 0 0 0.2 0.2 {}
+T {MT: triode, gate on vdd: M3's knee under the replica (0.12-0.26 V), higher on slow, hot or low-supply parts. LEVEL ELEMENT: 26u; 1u wider lowers Vref about 4 mV at ff_cold and 8 mV at ff_hot (MS's width sets the two apart).} -1100 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -1280 -150 0 0 {name=CS[1:6]
 model=cap_cmim
 w=47u
@@ -381,6 +382,58 @@ C {lab_pin.sym} -1280 950 0 1 {name=lp78 sig_type=std_logic lab=vss}
 N -1280 900 -1190 900 {lab=vss}
 C {lab_pin.sym} -1190 900 0 1 {name=lp79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1320 900 0 0 {name=lp80 sig_type=std_logic lab=iref}
+C {sg13g2_pr/rppd.sym} -1280 1050 0 0 {name=RXZ
+w=1u
+l=46.4u
+model=rppd
+body=vss
+b=0
+m=1
+spiceprefix=X
+}
+N -1280 1020 -1280 1000 {lab=x}
+C {lab_pin.sym} -1280 1000 0 1 {name=lpRXZ1 sig_type=std_logic lab=x}
+N -1280 1080 -1280 1100 {lab=xz}
+C {lab_pin.sym} -1280 1100 0 1 {name=lpRXZ2 sig_type=std_logic lab=xz}
+T {RXZ: 12 kohm in series with CXZ, a zero at 9 MHz: x is resistive where the sink's loop crosses over, whose other low pole is the line's 40 pF.} -1080 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -1280 1200 0 0 {name=CXZ
+model=cap_cmim
+w=31.6u
+l=31.6u
+m=1
+spiceprefix=X
+}
+N -1280 1170 -1280 1150 {lab=xz}
+C {lab_pin.sym} -1280 1150 0 1 {name=lpCXZ1 sig_type=std_logic lab=xz}
+N -1280 1230 -1280 1250 {lab=vss}
+C {lab_pin.sym} -1280 1250 0 1 {name=lpCXZ2 sig_type=std_logic lab=vss}
+T {CXZ: 1.5 pF, several times x's own capacitance, so that x's pole lies well under the zero; no DC path, so the sink's threshold stays.} -1080 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -1280 1350 0 0 {name=RGZ
+w=1u
+l=30.8u
+model=rppd
+body=vss
+b=0
+m=1
+spiceprefix=X
+}
+N -1280 1320 -1280 1300 {lab=g}
+C {lab_pin.sym} -1280 1300 0 1 {name=lpRGZ1 sig_type=std_logic lab=g}
+N -1280 1380 -1280 1400 {lab=gz}
+C {lab_pin.sym} -1280 1400 0 1 {name=lpRGZ2 sig_type=std_logic lab=gz}
+T {RGZ: 8 kohm in series with CGZ, a zero at 50 MHz: g turns resistive where the pass loop crosses over (50-80 MHz at the engaged corners).} -1080 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -1280 1500 0 0 {name=CGZ
+model=cap_cmim
+w=16.3u
+l=16.3u
+m=1
+spiceprefix=X
+}
+N -1280 1470 -1280 1450 {lab=gz}
+C {lab_pin.sym} -1280 1450 0 1 {name=lpCGZ1 sig_type=std_logic lab=gz}
+N -1280 1530 -1280 1550 {lab=vdd}
+C {lab_pin.sym} -1280 1550 0 1 {name=lpCGZ2 sig_type=std_logic lab=vdd}
+T {CGZ: 0.4 pF, about MHP's gate (larger slows the line's settling at the slow corners); to vdd, so that MHP's gate-source voltage holds through a supply step.} -1080 1460 0 0 0.2 0.2 {}
 T {Power-stage line: sink and hold-offs} -300 -700 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 500 0 0 {name=MK
 l=0.45u
