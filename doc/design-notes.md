@@ -676,11 +676,23 @@ vcg_ps's sigma over 30 samples at tt 4.58 mV (row vcg_mismatch, at most 5 mV); t
     in 14 minutes.
 
 50. **With en low at ss_cold a node is not held** (CI run of c150593, pa_idle's en-low phase): an
-    sg13_lv device sees 0.149 V and an sg13_hv device 1.906 V, above the 1.7 V supply, while every
-    other corner reads at most 2.7 mV and the supply; the run notes that pa_idle's operating point
-    converged only by ngspice's transient fallback. Cause: not yet found (the clamp's inner nodes
-    p, s and x and the hold node are the new high-impedance nodes with en low). Both figures are
-    within the stress limits; it stays open.
+    sg13_lv device saw 0.149 V and an sg13_hv device 1.906 V, above the 1.7 V supply, because
+    pa_idle's operating point converged only by ngspice's transient fallback; with the extracted
+    core only (the schematic converged at every corner by dynamic gmin stepping). Cause: with en
+    low pa_bias's legs are off at top and bottom (gates on iref at 14-37 mV, vc at vdd); their inner
+    nodes (yfix, yt2-yt0, nfix, nt2-nt0, x0, xf) and the pmos node pa reach a rail only through off
+    devices, whose conductance at ss and -40 C is far below gmin, so the matrix was nearly
+    singular. On the extracted ss_cold deck 1 Gohm on yt1/nt1, yt0/nt0 or pa was enough for gmin
+    stepping to finish, 1 Gohm on M4's mid was not. The fallback left those nodes at -0.18 to
+    -0.24 V under vc = 1.7 V (1.906 V across MST1) and M4's mid at -0.109 V (1.81 V across M4).
+    Fix: every inner node driven with en low by 1u/0.45u hv switches (yt* to vdd, yfix and n* to
+    iref, x0 and xf to vss, pa to vdd); pa_idle converges without the fallback at the five corners,
+    schematic and extracted (`signoff sim signoff/piaro.toml pa_idle --corner C`, with and
+    without `--schematic`), its en-low stress at most the supply (lv at most 2.7 mV); Iq, the
+    driver's Iq and the quiescent power unchanged to 2e-6, bias_loop's margin to 0.001 degrees. Cost:
+    each leg's stack of off devices is gone, so the en-low leakage rises by up to 0.16 nA (0.09 %,
+    ff_hot); n* to vss, n* to vdd and a wider MSREF gave more. pa_idle's post now reads the deck's
+    log and refuses a run whose operating point came from the transient fallback.
 51. **CI takes 31-32 minutes, over the 30 asked of it.** The first CI run of this design
     (e540a5d, eight jobs): the sign-off's spec check 20.5 minutes (pa_sweep 18 minutes a corner
     with the package; cgdiv_check's 30 mismatch samples of a 1.5 us transient on the extracted
