@@ -4,7 +4,8 @@ Piaro design review table
 
 Each finding of the design review (*Piaro — design review of the plan*: DR1-DR12 on the plan,
 DR13-DR21 in its section "Review of the first cut", DR22-DR29 in "Review of the extracted design"
-and DR30-DR35 in "Review of the revised plan") and each case of the second review of the plan
+DR30-DR35 in "Review of the revised plan" and DR36-DR38 in "Review of the design in its package")
+and each case of the second review of the plan
 (R2-1, R2-2), with its failing case, its severity, the fix or the reason it stands, and the test or
 run that answers it with its result. Severity is what the finding costs a row of the
 specification: **high**, a binding row fails at some corner; **medium**, a row loses its margin
@@ -55,6 +56,21 @@ re-sized sign-off run
         signoff/pa_power.toml`` beside it, SIGNOFF PASS. Figures from the run's
         ``spec/values.csv`` and post logs.
 
+    run H (the bias on its own ground, the clamp re-set, the interstage; CI run)
+        ``.ci/run`` on a clean clone of commit 8878b8a: ``signoff run signoff/piaro.toml -j 12``,
+        five corners, 30 mismatch samples and the planted faults, and the project's row
+        op1db_lgnd at ss_cold with every ground wire's inductance scaled 1.5; pa_power extracted
+        with its straps, the other cells schematic; ``signoff run signoff/pa_power.toml`` beside
+        it. Figures from the run's ``spec/values.csv`` and post logs. rc 0 in 47 min 58 s; verdict SIGNOFF OPEN (the project's row
+        vcg_settle and the fault ps_gate_undamped not caught, both on signoff/pending; the ACPR
+        stretch row missed at ff_cold and ff_hot); pa_power SIGNOFF PASS.
+
+    sw1, sw2, ground-scale records
+        ``signoff sim signoff/piaro.toml pa_sweep`` (and pa_sp) at the five corners, extracted, in
+        the package: sw1 on a2fc5b1 with only rg's bypass moved, sw2 and the records with the
+        ground wires scaled (``--at lgnd=1.5``, ``--at lgnd=2``) on the design of b5dc7b4 before
+        the clamp's compensation networks. Design notes, notes 52-58.
+
     gnd_sp, gnd_sweep, load_ac
         ``signoff sim study/package.toml BENCH``: the sign-off's pa_sp, pa_sweep and pa_ac with the
         package's downbond counts, ground-wire scale, substrate and networks as parameters
@@ -99,9 +115,9 @@ crossing runs
     Rdmp 80 ohm and an earlier Cp than the final 0.8 pF, so its RF figures are not the final
     design's. A study, not a sign-off.
 
-A result written ``pending: RUN`` is answered by that run and not yet read. Run G is the design as it
-stands: the entries DR1-DR21 quote the runs of their time (through run F) and were not rewritten
-with run G's figures; every row's figure in run G is the table on the project's front page,
+A result written ``pending: RUN`` is answered by that run and not yet read. Run H is the design as it
+stands: the entries DR1-DR35 quote the runs of their time (through run G) and were not rewritten
+with run H's figures; every row's figure in run H is the table on the project's front page,
 section "Results".
 
 .. list-table::
@@ -747,3 +763,57 @@ section "Results".
        off at ff_cold (design notes, note 45).
      - cgdiv_check ``m3_vgd_max_v`` (row startup_lv) at the five corners: 0.915 V tt, 0.949 ss_hot, 0.844 ss_cold, 0.771 ff_cold, 0.979 ff_hot
        (run G): met. The power-up bench with the vdd ramp: not built yet.
+
+   * - DR36 the slow corners' OP1dB margin is spent in the driver
+     - OP1dB 13.27 dBm at ss_cold (run G), the driver compressed 0.54 dB at the amplifier's 1 dB
+       point (0.47 tt, 0.26 ss_hot).
+     - high (op1db at ss_cold)
+     - The bias no longer sags under drive (DR37's fix: 0.21 dB at ss_hot left, sw1); then the
+       interstage's coupling capacitor 4 pF (was 2.5) with Ld 0.49 nH, so that the driver's drain
+       stays above its cascode's knee at 1.7 V (design notes, note 54).
+     - pa_sweep ``drv_comp_db`` at the five corners (the project's row drv_comp, at most 0.1 dB)
+       and ``op1db_dbm`` against the 13.5 dBm target at ss_hot and ss_cold.
+
+       - sw2: drv_comp_db -1.17 / -0.40 / -0.58 / -0.92 / -1.40 dB (tt / ss_hot / ss_cold /
+         ff_cold / ff_hot); OP1dB 15.28 dBm at ss_hot, 16.05 at ss_cold.
+       - run H: drv_comp_db -1.173 / -0.405 / -0.583 / -0.900 / -1.402 dB
+         (row drv_comp met at every corner); OP1dB 15.28 dBm at ss_hot and 16.05 at ss_cold (the
+         13.5 dBm target met).
+
+   * - DR37 the large-signal figures hang on the ground wires
+     - rg bypassed to vss with the replica's source on vss_ps: rg fell 10 mV under drive (22 mV
+       with the ground wires doubled); at ss_cold the output fell 0.7 dB a quarter of added ground
+       inductance at a fixed drive, and the fine pass started 2 dB compressed at lgnd = 2.
+     - high (op1db, pae)
+     - rg's two bypass capacitors on vss_ps (pa_bias's port vss_ps); the clamp's level re-set on
+       the bias that no longer sags (MS 42u/1.35u, its two loops compensated; notes 55, 57);
+       downbond counts kept at 4 + 8 (note 58). The loops through the grounds that remain are
+       listed in note 52.
+     - pa_sweep's ``rg_fall_mv`` (row rg_fall, within 5 mV) at the five corners; row op1db_lgnd
+       (OP1dB at ss_cold with the ground wires scaled 1.5, at least 13 dBm); records at 1.5 at
+       every corner and at 2 at ss_cold and ff_hot.
+
+       - sw1: rg_fall_mv -1.7 to -2.8 mV (rg rises a little), 15.69 dBm at ss_cold at 1.5; hv
+         3.708 V at ff_cold, 3.598 V at ff_hot before the clamp was re-set.
+       - records (note 58): every row met at 1.5 at the five corners; at 2, 15.81 dBm at ss_cold
+         and 16.75 dBm at ff_hot.
+       - run H: rg_fall_mv -1.995 / -1.980 / -1.496 / -1.562 / -2.406 mV (row rg_fall met);
+         op1db_lgnd 15.97 dBm at ss_cold (met); hv stress 3.365 V at ff_cold and 3.454 V at ff_hot
+         (limit met; the 3.45 V target met at ff_cold, missed by 4 mV at ff_hot); PAE at least
+         21.32 % (ss_hot).
+
+   * - DR38 nodes float with en low
+     - pa_idle at ss_cold fell back to a transient operating point; pa_bias's trim switches read
+       1.906 V on a 1.7 V supply, M4 1.81 V.
+     - medium (the en-low stress scan cannot be trusted)
+     - Every inner node of pa_bias and of pa_cgdiv's clamp held at a rail with en low (1u-2u hv
+       switches, design notes, notes 50 and 53); pa_idle's post refuses a run whose operating point
+       came from the transient fallback.
+     - pa_idle at the five corners and its 30 mismatch samples (extracted): the operating point
+       without the fallback (else the run fails), ``voff_lv_max_v`` and ``voff_hv_max_v``.
+
+       - ``signoff sim pa_idle`` at the five corners, schematic and extracted: converged by Newton
+         or gmin stepping, en-low stress at most the supply, lv at most 2.7 mV.
+       - run H: all 35 pa_idle runs (five corners, 30 samples) converged without the fallback
+         (33 by gmin stepping, 2 by Newton); en-low stress lv at most 2.7 mV, hv at most the supply;
+         idd_off at most 0.178 uA (ff_hot).

@@ -7,14 +7,14 @@ estimated wire loads) or **model** (the Verilog-A envelope model fitted at that 
 here is measured silicon.
 
 Runs named below:
-- **CI run**: `.ci/run` on a clean clone of commit c150593 (2026-12-23; rc 0 in 31 min 56 s), which
-  calls `make check`: `signoff run signoff/piaro.toml -j 12` (five corners, 30 mismatch samples,
-  the planted faults; every bench with the chip in its package) and `signoff run
-  signoff/pa_power.toml -j 3`. Its figures are `build/signoff/piaro/spec/values.csv` and the post
-  logs of that clone.
-- **make trim CORNER=tt**, the **crossing runs** and the **trim-end runs**: records of the same
-  design made outside CI (the commands of the project's Makefile and `signoff sim`), named where
-  used.
+- **CI run**: `.ci/run` on a clean clone of commit 8878b8a (2026-12-24; rc 0 in 47 min 58 s, over the 30 minutes asked of it; its children's user CPU time 257.5 minutes, over the 120 core-minutes of the budget), which calls
+  `make check`: `signoff run signoff/piaro.toml -j 12` (five corners, 30 mismatch samples, the
+  planted faults, and OP1dB at ss_cold with the ground wires scaled 1.5; every bench with the chip
+  in its package) and `signoff run signoff/pa_power.toml -j 3`. Its figures are
+  `build/signoff/piaro/spec/values.csv` and the post logs of that clone.
+- **Ground-scale records** (pa_sweep and pa_sp with `--at lgnd=1.5` and `2`), the **trim-end runs**
+  and **make trim CORNER=tt**: records made outside CI with the commands of the project's Makefile
+  and `signoff sim`, named where used.
 - **Previous design (commit 1e28abb)**: the plot `model_tt_backoff.png` (make acpr-backoff) was
   made on the design before the package and the clamp and has not been made again. The other plots
   are drawn from the CI run's own run folders (`piaro.sweep`, `piaro.plots corners`,
@@ -42,7 +42,7 @@ pins.
 |---|---|
 | vdd | supply, 1.7 to 2.1 V; on chip 80 pF and 60 pF through 1 ohm to vss_ps, and the driver's own supply behind 3 ohm with 40 pF |
 | vss | ground of the input match, the driver's common-source device, the bias and the divider (4 downbonds) |
-| vss_ps | ground of the power stage, its termination, the L-match's shunt, the interstage damping and the bypasses (8 downbonds); the load's return |
+| vss_ps | ground of the power stage, its termination, the L-match's shunt, the interstage damping, the bypasses and the replica bias's gate bypass (8 downbonds); the load's return |
 | rfin | RF input, 50 ohm through its bond wire, AC coupled (1.7 pF) |
 | rfout | RF output into 50 ohm through its bond wire, AC coupled (1.53 pF) |
 | iref | bias reference: 100 uA into the pin from a current source at vdd |
@@ -57,7 +57,7 @@ sheet hold for that package and no other.
 | part | model | who supplies it |
 |---|---|---|
 | bond wires | 0.5 nH and 0.1 ohm a pad, on vdd, rfin, rfout, iref, en, t2, t1, t0 | the package; the RF pins' wires are absorbed into the on-chip matches |
-| downbonds | 0.3 nH and 0.05 ohm each, 4 from vss and 8 from vss_ps to the exposed paddle (12 in all), no mutual coupling | the package |
+| downbonds | 0.3 nH and 0.05 ohm each, 4 from vss and 8 from vss_ps to the exposed paddle (12 in all, of at most 16), no mutual coupling; every figure also held with each ground wire's inductance scaled 1.5 | the package |
 | paddle | the board's ground, the ports' and the sources' (ideal) | the board: a solid ground under the paddle with vias |
 | substrate between vss and vss_ps | 100 ohm, an estimate | not extracted |
 | coils Lin, Ld, Lsh, L2, L3, Lm | lumped, Q = 10 at f0 (the same series R carries the DC) | not drawn: no kit inductor is used; the user's coil must meet the value and Q |
@@ -67,8 +67,27 @@ sheet hold for that package and no other.
 What is drawn: the power stage pa_power (with its replica); the other cells are schematics with
 estimated wire loads. Keep vss and vss_ps apart up to the paddle: with the power stage's
 cascode-gate bypass on vss the amplifier oscillates in this package (design notes, "The chip in its
-package"). With every ground wire's inductance doubled Mu stays above 1 at every corner; the gain
-falls 1.0-1.6 dB and S11 rises to -7.6 dB at ff_cold.
+package"). The bias of each stage is referenced to that stage's ground: the replica's gate bypass
+returns on vss_ps beside the replica's source, so that the RF across the two grounds does not
+reach a gate-source junction of the bias loop.
+
+Ground wires. The package model has no mutual inductance between parallel downbonds, which a real
+package adds; the figures are therefore also held with every ground wire's inductance scaled 1.5
+and 2 (extracted, pa_sweep and pa_sp through `signoff sim ... --at lgnd=X` on the design of commit
+b5dc7b4 before the clamp's two compensation networks, which move no level; design notes, note 58):
+
+| corner | ground wires | OP1dB, dBm | PAE, % | small-signal gain (S21), dB | hv stress, V | Mu, least |
+|---|---|---|---|---|---|---|
+| tt | x 1.5 | 16.44 | 24.94 | 21.74 | 3.215 | 1.0134 |
+| ss_hot | x 1.5 | 15.14 | 21.04 | 17.93 | 2.806 | 1.0157 |
+| ss_cold | x 1.5 | 15.97 | 26.80 | 22.58 | 2.987 | 1.0110 |
+| ff_cold | x 1.5 | 15.47 | 20.93 | 24.10 | 3.351 | 1.0112 |
+| ff_hot | x 1.5 | 16.93 | 22.60 | 19.51 | 3.450 | 1.0159 |
+| ss_cold | x 2 | 15.81 | 26.35 | 21.91 (sweep) | 2.976 | |
+| ff_hot | x 2 | 16.75 | 22.13 | 18.95 (sweep) | 3.428 | |
+
+OP1dB at ss_cold with the ground wires scaled 1.5 is also a row of the sign-off (op1db_lgnd, at
+least 13 dBm; see the characteristics below).
 
 ## Absolute maximum ratings
 
@@ -101,46 +120,53 @@ Corners simulated (the specification's): tt (1.9 V, 27 C, typical passives); ss_
 
 ## Electrical characteristics
 
-CI run, extracted (the model's rows: model, against the same run's transistors). Every row is met;
-the project's own row vcg_settle is missed (below and `signoff/pending`).
+CI run, extracted (the model's rows: model, against the same run's transistors). Every row of the
+specification is met; the project's own row vcg_settle is missed (below and `signoff/pending`), and
+the ACPR stretch row at ff_cold and ff_hot.
 
 | row | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| OP1dB, dBm (>= 13) | 15.77 | 14.04 | 13.27 | 14.94 | 17.21 |
-| PAE at OP1dB, % (>= 18) | 23.65 | 19.05 | 19.49 | 20.56 | 24.07 |
-| gain S21, dB (>= 16) | 21.99 | 18.77 | 23.19 | 24.58 | 19.68 |
-| HD2 at OP1dB, dBc (<= -30) | -47.33 | -40.61 | -37.27 | -35.39 | -43.49 |
-| lv stress, V (<= 1.5) | 0.9584 | 0.8779 | 0.8431 | 0.9807 | 1.15 |
-| hv stress, V (<= 3.6) | 3.147 | 2.694 | 2.7 | 3.318 | 3.518 |
-| least Mu 0.5-15 GHz (>= 1) | 1.015 | 1.017 | 1.012 | 1.012 | 1.017 |
-| PS Iq, mA (25.5-34.5) | 30.06 | 29.79 | 29.65 | 30.28 | 30.35 |
-| PS Iq, 30 mismatch samples, mA (25.5-34.5) | 29.25..31.02 |  |  |  |  |
-| quiescent power, mW (<= 110, tt) | 80.09 |  |  |  |  |
-| S11, dB (<= -10, stretch) | -12.53 | -13.4 | -12.05 | -10.32 | -13.25 |
-| bias loop PM, deg (>= 45, own row) | 77.66 | 78.08 | 77.98 | 77.26 | 77.55 |
-| f0 on the chip's vdd at OP1dB, V (<= 0.1, own row) | 0.04047 | 0.0329 | 0.02926 | 0.0352 | 0.04817 |
-| drain impedance at 2f0, ohm (<= 3, own row) | 0.9456 | 2.102 | 1.925 | 1.952 | 2.081 |
-| least Mu 2-8 GHz (>= 1.05, own row) | 1.162 | 1.188 | 1.135 | 1.133 | 1.187 |
-| clamp loop PM, deg (>= 45, own row; 180: no crossover) | 52.73 | 180 | 180 | 47.45 | 54.7 |
-| vcg_ps 63 % from 0 V after en, ns (<= 20, own row) | 4.534 | 8.002 | 5.832 | 2.34 | 4.053 |
-| vcg_ps within 1 % after en, ns (<= 20, own row) | 74.24 | 51.12 | 49.04 | 67.77 | 62.9 |
-| vcg_ps, 30 mismatch samples, V (sigma <= 0.005, own row) | 0.004583 |  |  |  |  |
-| vcg_ps line at 4.8 GHz, ohm (<= 1, own row) | 0.7427 | 0.6825 | 0.8175 | 0.8148 | 0.6811 |
-| M3 gate-drain at start-up, V (<= 1.5, own row) | 0.9147 | 0.9492 | 0.8444 | 0.7708 | 0.9791 |
-| model's OP1dB against the transistors', dB (<= 1; model) | 0.05459 | 0.04692 | 0.107 | 0.1043 | 0.04173 |
-| ACPR at 3 dB back-off, dBc (<= -30, stretch; model) | -35.95 | -33.47 | -35.53 | -30.96 | -33.68 |
+| OP1dB, dBm (>= 13) | 16.58 | 15.28 | 16.05 | 15.63 | 17.06 |
+| PAE at OP1dB, % (>= 18) | 25.22 | 21.32 | 26.94 | 21.33 | 22.85 |
+| gain S21, dB (>= 16) | 22.25 | 18.29 | 23.11 | 24.73 | 19.92 |
+| HD2 at OP1dB, dBc (<= -30) | -48.6 | -46.41 | -44.13 | -37.62 | -44.62 |
+| lv stress, V (<= 1.5) | 1.014 | 0.9916 | 1.006 | 0.9712 | 1.05 |
+| hv stress, V (<= 3.6) | 3.222 | 2.826 | 3.015 | 3.365 | 3.454 |
+| least Mu 0.5-15 GHz (>= 1) | 1.014 | 1.016 | 1.011 | 1.011 | 1.016 |
+| PS Iq, mA (25.5-34.5) | 30.06 | 29.79 | 29.66 | 30.29 | 30.36 |
+| PS Iq, 30 mismatch samples, mA (25.5-34.5) | 29.13..30.9 |  |  |  |  |
+| quiescent power, mW (<= 110, tt) | 81.35 |  |  |  |  |
+| S11, dB (<= -10, stretch) | -13.17 | -12.62 | -14.14 | -12.95 | -12.76 |
+| bias loop PM, deg (>= 45, own row) | 77.71 | 78.08 | 78.05 | 77.34 | 77.62 |
+| f0 on the chip's vdd at OP1dB, V (<= 0.1, own row) | 0.04374 | 0.0381 | 0.0396 | 0.03742 | 0.04665 |
+| drain impedance at 2f0, ohm (<= 3, own row) | 0.9457 | 2.101 | 1.926 | 1.957 | 2.075 |
+| least Mu 2-8 GHz (>= 1.05, own row) | 1.161 | 1.188 | 1.133 | 1.132 | 1.187 |
+| OP1dB, ground wires scaled 1.5, dBm (>= 13, own row) |  |  | 15.97 |  |  |
+| driver's compression at OP1dB, dB (<= 0.1, own row) | -1.173 | -0.4046 | -0.5828 | -0.8999 | -1.402 |
+| rg's DC fall under drive, mV (-5 to 5, own row) | -1.995 | -1.98 | -1.496 | -1.562 | -2.406 |
+| clamp loop PM, deg (>= 45, own row; 180: no crossover) | 59.16 | 180 | 56.42 | 53.75 | 62.8 |
+| vcg_ps 63 % from 0 V after en, ns (<= 20, own row) | 3.955 | 8.112 | 5.563 | 2.119 | 3.507 |
+| vcg_ps within 1 % after en, ns (<= 20, own row) | 60.48 | 60.64 | 79.31 | 66.41 | 62.53 |
+| vcg_ps, 30 mismatch samples, V (sigma <= 0.005, own row) | 0.003558 |  |  |  |  |
+| vcg_ps line at 4.8 GHz, ohm (<= 1, own row) | 0.742 | 0.6824 | 0.8159 | 0.8141 | 0.6805 |
+| M3 gate-drain at start-up, V (<= 1.5, own row) | 0.7471 | 0.901 | 0.7161 | 0.6397 | 0.8026 |
+| model's OP1dB against the transistors', dB (<= 1; model) | 0.01305 | 0.104 | 0.0377 | 0.08982 | 0.04544 |
+| ACPR at 3 dB back-off, dBc (<= -30, stretch; model) | -30.12 | -31.24 | -32.2 | -29.05 | -29.42 |
 
 OP1dB, PAE, HD2 and the stress rows are taken in pa_sweep's window at the 1 dB point: 9 settled
 steps of 0.5 dB around it (11.25 ns each after 30 ns from the operating point), interpolated
 between steps; stress and HD2 at the first step at or past compression, over every terminal pair
-of every device instance. The hv stress is M4's drain to bulk: 3.318 V at ff_cold, where the
-clamp holds the power stage's cascode gate at 1.40 V, and 3.518 V at ff_hot (1.65 V). The smallest
-margins: OP1dB 0.27 dB at ss_cold, S11 (stretch) 0.32 dB at ff_cold, ACPR (stretch, model) 0.96 dB
-at ff_cold. The drain's 3f0 is small and off the phase that flattens the peak: V3/V1 0.038-0.078 at
-34-132 degrees over the corners (pa_sweep), |Zd(3f0)| 8.9-13.1 ohm at -69 to -73 degrees (pa_ac).
-The power stage's cascode-gate line settles to 63 % in 2.3-8.0 ns after en rises, but reaches 1 % of
-its value only after 49-74 ns, since the clamp's reference comes up with iref (design notes, note
-46).
+of every device instance. The hv stress is M4's drain to bulk: 3.365 V at ff_cold, where the clamp
+holds the power stage's cascode gate at 1.25 V, and 3.454 V at ff_hot (1.42 V); at 1.7 V the line
+is 1.55 V at ss_cold (clamped) and 1.64 V at ss_hot (the string, 0.965 vdd). The driver still
+expands at the amplifier's 1 dB point (its compression -1.40 to -0.40 dB), so the power stage sets
+compression; the replica's gate rg rises 1.5-2.4 mV under drive. The drain's 3f0 is small and off
+the phase that flattens the peak: V3/V1 0.057-0.122 at 116-148 degrees over the corners (pa_sweep).
+The power stage's cascode-gate line settles to 63 % in 2.1-8.1 ns after en rises, but reaches 1 % of
+its value only after 60-79 ns, since the clamp's reference comes up with iref (design notes, notes
+46 and 56). The smallest margins: hv stress 0.146 V at ff_hot, OP1dB 2.28 dB and
+PAE 3.32 points at ss_hot, S11 (stretch) 2.62 dB at ss_hot; the ACPR stretch row (model) is missed
+by 0.95 dB at ff_cold and 0.58 dB at ff_hot.
 
 ## Curves
 
@@ -187,21 +213,31 @@ t2, t1 and t0), so a step of the code is 1/20 of the mid-code current, about 5.3
 | driver Iq, mA | 5.51 | 5.88 | 6.26 | 6.63 | 7.01 | 7.38 | 7.75 | 8.13 |
 | quiescent DC power, mW | 63.97 | 68.01 | 72.04 | 76.06 | 80.09 | 84.11 | 88.13 | 92.15 |
 
-The specification's Iq window (25.5 to 34.5 mA) holds at mid-code over the corners (29.65 to
-30.35 mA) and 30 mismatch samples (29.25 to 31.02 mA), CI run: the trim is there to move Iq, not to
+The table is the design of commit c150593; make trim was not run again on this one. The power
+stage's Iq is unchanged (30.06 mA at tt, mid-code, CI run), but at tt this design's driver takes
+7.74 mA and the quiescent power is 81.35 mW (against 7.01 mA and 80.09 mW there): the clamp now
+holds vcg_ps at 1.44 V at tt (1.65 V before), the replica loop raises rg to keep the replica's
+current at the lower cascode gate, and the driver, fed from rg with its own cascode gate unchanged,
+follows. At ff_cold the trim ends were run on this design (pa_sweep, `signoff sim
+signoff/piaro.toml pa_sweep --corner ff_cold --at code=0,7 --at lgnd=1`, working tree of commit
+8878b8a): code 000 OP1dB 16.47 dBm, PAE 23.93 %, hv stress 3.481 V; code 111 14.98 dBm, 18.98 %,
+3.310 V: both under the hv limit, code 000 over the 3.45 V target.
+
+The specification's Iq window (25.5 to 34.5 mA) holds at mid-code over the corners (29.66 to
+30.36 mA) and 30 mismatch samples (29.13 to 30.90 mA), CI run: the trim is there to move Iq, not to
 bring it into the window. The clamp on the power stage's cascode gate takes its reference ahead of
 the trim legs, so a trim code does not move it.
 
 ## Enable low
 
-With en low the bias, both cascode-gate lines and the reference's diode node are pulled to vss
-(CI run, pa_idle's en-low phase, extracted): the supply current is at most 0.178 uA (ff_hot; at
-most 0.013 uA at the other corners). At tt, ss_hot, ff_cold and ff_hot no sg13_lv device sees more
-than 2.7 mV and no sg13_hv device more than the supply. At ss_cold an sg13_lv device sees 0.149 V
-and an sg13_hv device 1.906 V, above the 1.7 V supply: some node is not held with en low there
-(the run's note: pa_idle's operating point converged only by ngspice's transient fallback); the
-cause is not yet found (design notes, note 50). The plan's limit for this state is 20 uA (not a
-row of the specification).
+With en low the bias, both cascode-gate lines and the reference's diode node are pulled to vss, and
+every inner node of the bias and of the clamp is held at a rail (CI run, pa_idle's en-low phase,
+extracted): the supply current is at most 0.178 uA (ff_hot; at most 0.013 uA at the other
+corners). No sg13_lv device sees more than 2.7 mV and no sg13_hv device more than the supply, at
+the five corners. The operating point of that state is a DC solution at every corner and in every
+mismatch sample (pa_idle refuses a run whose operating point ngspice reached only by its transient
+fallback; 33 of the 35 runs converged by gmin stepping, 2 by Newton). The plan's limit for this
+state is 20 uA (not a row of the specification).
 
 ## The envelope model
 
@@ -221,11 +257,11 @@ channel at 15 MHz offset, the worse of the two). Fitted parameters (CI run, mode
 
 | corner | g0 | asat, V | p | phi2, deg | phi4, deg | q | AM-AM rms, dB | AM-PM rms, deg |
 |---|---|---|---|---|---|---|---|---|
-| tt | 12.91 | 2.353 | 3.104 | 20.9 | 0.9085 | 0.597 | 0.1385 | 0.3261 |
-| ss_hot | 8.676 | 1.847 | 2.894 | 15.23 | 10.71 | 0.6678 | 0.07277 | 0.2965 |
-| ss_cold | 14.51 | 2.137 | 2.207 | 17.22 | 0.7839 | 0.6888 | 0.05247 | 0.1857 |
-| ff_cold | 17.35 | 2.557 | 2.561 | 26.22 | 4.845 | 0.9754 | 0.1124 | 0.3853 |
-| ff_hot | 10.12 | 2.451 | 5.222 | 24.27 | 5.842 | 0.6748 | 0.2579 | 0.4118 |
+| tt | 13.25 | 2.279 | 3.245 | 21.46 | 15.38 | 0.8199 | 0.1367 | 0.165 |
+| ss_hot | 8.311 | 1.916 | 3.841 | 17.3 | 16.84 | 0.6981 | 0.127 | 0.2369 |
+| ss_cold | 14.44 | 2.204 | 2.818 | 14.32 | 14.54 | 0.7306 | 0.09129 | 0.2882 |
+| ff_cold | 17.23 | 2.305 | 2 | 24.6 | 18 | 1.078 | 0.04766 | 0.737 |
+| ff_hot | 10.31 | 2.312 | 4.43 | 24.73 | 16.96 | 0.7834 | 0.2205 | 0.1565 |
 
 ACPR against the mean output's back-off from the model's OP1dB at tt (make acpr-backoff
 CORNER=tt, model; previous design, commit 1e28abb, not made again): -19.9 dBc at 0 dB, -26.8 at 1 dB, -31.4 at 2 dB, -33.7 at 3 dB, -34.6 at 6 dB,

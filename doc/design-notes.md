@@ -706,7 +706,155 @@ vcg_ps's sigma over 30 samples at tt 4.58 mV (row vcg_mismatch, at most 5 mV); t
     multi-finger extraction of pa_power for signoff is the lever, planned with the envelope model's
     next revision.
 
+## The bias on its own ground, the clamp re-set, the driver (the package review)
+
+The review of the design in its package (DR36-DR38) found the large-signal figures hanging on the
+ground wires, the driver taking half of the compression at ss_cold and nodes floating with en low.
+Figures below are extracted (pa_power drawn and extracted, the other cells schematic), from
+`signoff sim` of the named bench on the working tree at the corner, in the package; "sw1" is
+pa_sweep at the five corners on a2fc5b1 with only rg's bypass moved (the change of commit 5675191
+without its en-low switches), "sw2" the same on the design of this section, the working tree of
+commit b5dc7b4.
+
+52. **rg rectified the RF across the ground split** (DR37; the review's fixed-drive runs of
+    a2fc5b1: rg fell 10 mV under drive at the nominal wires and 22 mV with them doubled, and the
+    output at -11 dBm in fell 0.7 dB a quarter of added ground inductance at ss_cold). Cause: rg's
+    two 5 pF bypass capacitors returned on vss while the replica's source sits on vss_ps, so the
+    split's f0 (78-115 mV peak) stood across the replica's gate and source; the replica rectified
+    it and the loop lowered both stages' bias. Fix: pa_bias has a port vss_ps and both capacitors
+    return there, beside the replica's source; no bias node bridges the two grounds at RF. pa_sweep
+    prints rg's fall (`--fall`, the small-signal step's mean less the compression step's): sw1
+    -2.17 / -1.76 / -1.67 / -2.26 / -2.76 mV at tt / ss_hot / ss_cold / ff_cold / ff_hot (rg now
+    rises a little), OP1dB 17.12 / 14.80 / 15.82 / 17.78 / 17.88 dBm, PAE 26.40 / 20.57 / 26.32 /
+    29.10 / 24.97 %, and 15.69 dBm at ss_cold with the ground wires scaled 1.5; but the hv stress
+    3.708 V at ff_cold and 3.598 V at ff_hot (note 55).
+    The loops through the grounds that remain: (1) the driver's channel current returns on vss
+    while its load current closes on vss_ps, so it crosses the split through both grounds' wires
+    (note 39; 0.8 dB of OP1dB and 1.5 points of PAE at ss_hot against ideal grounds, unchanged);
+    (2) the power stage's cascode-gate line is bypassed to vss_ps but its string and clamp sense sit
+    on vss, so the split's f0 reaches the clamp's replica MS: vcg_ps falls 0.5-6.9 mV under drive
+    (sw1, `--fall vcg_fall_mv`, most at ff_cold, where the clamp is engaged), a share of a percent
+    of the line; (3) the driver's gate feed vg_drv hangs from rg through its 2 kohm Rb, so the
+    driver's gate sees vss_ps at DC only; (4) rg's wire load (22 fF) to the cell's substrate (vss),
+    1.5 kohm at f0 against the 3.3 ohm of its bypass. The ground wires still degenerate both stages:
+    S21 0.3-0.7 dB lower at lgnd = 1.5 (pa_sp records below).
+53. **With en low the clamp's inner nodes floated** (cgdiv_check's en-low windows, schematic): ng
+    and nx up to 0.35 V, p and kb up to 0.65 V below vdd. Cause: each sits between devices that
+    are all off with en low. Fix: MPH and MKH (p and kb to vdd, gate en), MGN and MXN (ng and nx to
+    vss, gate en_b), hv 2u/0.45u: every inner node within 0.08 mV of its rail at the five corners,
+    levels, margin, line impedance, time constant and off time unchanged.
+54. **The driver compressed at the amplifier's 1 dB point** (DR36: 0.54 dB at ss_cold in a2fc5b1;
+    sw1 after note 52: 0.21 dB at ss_hot, 0.045 at ss_cold, 0.15 at ss_cold with lgnd = 1.5).
+    Mechanism, read in sw1's ss_hot window at compression (Pin -2.5 dBm): the driver's drain d1
+    swings 0.67-2.49 V, its cascode gate sits at 1.51-1.68 V and its mid at 0.22-0.82 V; at the
+    drain's trough M2 has 0.44 V across it (under its saturation voltage) and M1 is in triode with
+    mid at 0.22 V: the stack runs out of voltage at d1's trough, not out of current. The voltage
+    swing is set by the interstage: Cc 2.5 pF against M3's gate (about 2.5 pF) passed half of d1's
+    swing to g3. Fix: Cc 4 pF with Ld 0.49 nH to keep the resonance (gnd_sweep, study/package.toml,
+    at ss_hot: drv_comp_db -0.40 dB, OP1dB 15.28 dBm, PAE 21.38 %, small-signal gain 18.16 dB;
+    Cc 5 pF with Ld 0.46 nH: -0.74 dB, 15.42 dBm, 21.58 %, but 17.97 dB, under the 18 dB target at
+    ss_hot). sw2: drv_comp_db -1.17 / -0.40 / -0.58 / -0.92 / -1.40 dB (the driver still expands at
+    the amplifier's 1 dB point) and OP1dB 15.28 dBm at ss_hot and 16.05 dBm at ss_cold, both over
+    the 13.5 dBm target. The project's row drv_comp (at most 0.1 dB) judges it now.
+55. **The hv stress at 2.1 V over the limit once the bias stopped sagging** (sw1: 3.708 V at ff_cold,
+    3.598 V at ff_hot; the clamp's level had been set on a bias that sagged under drive, which had
+    limited the stage's current). The line forced through 10 ohm (gnd_sweep, rf = 10): ff_cold
+    1.28 V: hv 3.511 V, PAE 23.48 %, OP1dB 16.36 dBm; 1.33 V: 3.601 V, 26.33 %, 17.11 dBm; ff_hot
+    1.48 V: 3.501 V, 23.34 %, 17.27 dBm; 1.55 V: 3.546 V, 24.27 %, 17.59 dBm. So the 3.45 V target
+    asks about 1.25 V at ff_cold and about 1.42 V at ff_hot, 0.15 and 0.23 V lower than before: the
+    two corners apart by 0.17 V, where MT's width (the level element) moves ff_hot twice as far as
+    ff_cold. The clamp's threshold alone (a copy of study/clamp_study.sp with MS's width and length
+    and MT's width stepped, schematic, .op): MS 24u/1.35u, MT 26u: 1.393 / 1.630 V at ff_cold /
+    ff_hot; MS 36u: 1.280 / 1.460; MS 42u: 1.242 / 1.406 (ss_cold 1.546, tt 1.431, ss_hot above vdd);
+    MS 24u with MT 60u: 1.322 / 1.484; MS 24u/0.9u: 1.267 / 1.465 at 21.6 um2 (sigma over 5 mV).
+    Fix: MS 42u/1.35u (0.86 times M4's peak current per square, 57 um2), MT unchanged. cgdiv_check
+    (schematic): vcg_ps 1.440 / 1.638 (idle) / 1.553 / 1.247 / 1.423 V at tt / ss_hot / ss_cold /
+    ff_cold / ff_hot; the clamp now also holds ss_cold 84 mV under the string. sw2 (with note 54's
+    interstage): hv 3.222 / 2.826 / 3.015 / 3.396 / 3.454 V; OP1dB 16.58 / 15.28 / 16.05 / 15.63 /
+    17.06 dBm; PAE 25.22 / 21.33 / 26.94 / 21.33 / 22.86 %. The 3.45 V target is met at ff_cold and
+    missed by 4 mV at ff_hot.
+56. **vcg_settle: the clamp held off until its reference is up (attempt 3)** (cgdiv_check, schematic,
+    on a copy of the bench; the cells before note 55). A hold on g, x and p, released by two
+    reference units on iref against a weak pmos: 17.5 ns at ss_cold and 25.7 ns at ss_hot, but 83 ns
+    at tt and 85 ns at ff_hot, and M3's gate-drain at start-up up to 1.40 V: at the clamped corners
+    the line waits at 0.965 vdd and the clamp then takes about 40 ns to pull it down. Not kept.
+    What the row needs, measured on copies of the bench: iref's diode node has an 8 ns time
+    constant (2.9 ns without the clamp's mirror gates) and takes about 45 ns to come up from 0 V
+    with 100 uA; with an ideal reference stepped at en the line still settles in 27.2 / 26.2 / 18.4
+    / 12.1 / 18.4 ns (tt / ss_hot / ss_cold / ff_cold / ff_hot; the clamp overshoots 5 % at tt);
+    with the reference kept up while en is low (iref not shorted) 56.5 / 26.5 / 17.6 / 26.5 / 50.9
+    ns, the rest from the clamp mirror's triode charge, which lifts iref about 60 mV when g leaves
+    vss; the bare string (no clamp) needs 25.6 ns at ss_hot (string top about 100 ohm into 40 pF).
+    A reference kept up with en low (which then needs the trim legs' en-low holds of note 50 gated
+    again), a string top under about 75 ohm and the mirror's start-up charge are needed together;
+    the row stays on the pending list with its three attempts (notes 46, 56). With note 57's
+    compensation the row reads 60.1 / 60.6 / 78.2 / 66.0 / 63.0 ns.
+57. **The clamp loop's margin at ss_cold fell to 38.9 degrees with MS at 42u** (clamp_loop,
+    schematic; MS 30u read 40.8 and 36u 38.2 degrees; with 24u there was no crossover). Cause: at
+    ss_cold the clamp now holds the line with g at 0.72 V, under the bench's vdd/2 test for an
+    engaged clamp, so the bench engaged it with its 1 mA test current; that lifts the line to 1.745 V
+    and cuts the pass off, and what it measured is the sink's loop: x (MPK against NXC) its dominant
+    node, the line's 40 pF behind RBP a second pole near 1.5 MHz, RTP's 80 MHz zero only about 15
+    degrees at the 22 MHz crossover. The pass loop in the same state read 67 degrees; the sink's
+    loop read 35-45 degrees at every corner. Fix: RXZ 12 kohm with CXZ 1.5 pF from x to vss (a zero
+    at 9 MHz) and RGZ 8 kohm with CGZ 0.4 pF from g to vdd (a zero at 50 MHz, to vdd so that MHP's
+    gate-source holds through a supply step), so that each dominant node is a resistor where its
+    loop crosses over: clamp_pm 59.0 / 180 / 56.6 / 53.6 / 62.6 degrees at tt / ss_hot / ss_cold /
+    ff_cold / ff_hot, the sink's 60-76 degrees; with test currents of 0 to 5 mA every state at
+    least 51.4 degrees; levels, time constant, line impedance and the en-low figures unchanged;
+    vcg_ps's sigma over 30 samples at tt 3.56 mV. At the crossed corners (study/crossing.toml,
+    schematic) the least margin is 51.8 degrees at ff_hot_bcs, and ff_hot_1v7's time constant fell
+    from 31.5 to 6.8 ns. Attempts: the x network alone (ff_cold 46.7 degrees); 3 kohm with 1 pF at g
+    (57-65 degrees, 10 ns more settling at ss_cold_wcs). Left in the bench: clamp_loop decides
+    engagement by g above vdd/2, which misreads ss_cold; both loops are now over 56 degrees there.
+58. **Records with the ground wires scaled** (design of note 55, extracted, in the package;
+    `signoff sim signoff/piaro.toml pa_sweep --corner C --at lgnd=X` and `pa_sp` likewise, on the
+    working tree of b5dc7b4 before note 57's compensation networks, which move no level):
+
+    | corner | lgnd | OP1dB dBm | PAE % | gain (sweep) dB | hv V | lv V | HD2 dBc | driver comp dB | rg fall mV |
+    |---|---|---|---|---|---|---|---|---|---|
+    | tt | 1.5 | 16.44 | 24.94 | 21.63 | 3.215 | 1.000 | -51.9 | -0.95 | -2.12 |
+    | ss_hot | 1.5 | 15.14 | 21.04 | 17.80 | 2.806 | 0.961 | -44.6 | -0.29 | -1.82 |
+    | ss_cold | 1.5 | 15.97 | 26.80 | 22.49 | 2.987 | 0.973 | -42.9 | -0.43 | -1.46 |
+    | ff_cold | 1.5 | 15.47 | 20.93 | 24.00 | 3.351 | 0.979 | -37.7 | -0.73 | -1.67 |
+    | ff_hot | 1.5 | 16.93 | 22.60 | 19.38 | 3.450 | 1.067 | -44.1 | -1.11 | -2.57 |
+    | ss_cold | 2 | 15.81 | 26.35 | 21.91 | 2.976 | 0.958 | -44.0 | -0.24 | -1.47 |
+    | ff_hot | 2 | 16.75 | 22.13 | 18.95 | 3.428 | 1.070 | -41.2 | -0.93 | -2.68 |
+
+    pa_sp with lgnd = 1.5: S21 21.74 / 17.93 / 22.58 / 24.10 / 19.51 dB, S11 at most -11.73 dB
+    (ff_cold), Mu at least 1.0110, Mu from 2 to 8 GHz at least 1.132 at tt / ss_hot / ss_cold /
+    ff_cold / ff_hot: every row met; the gain at ss_hot 0.07 dB under the 18 dB target. The counts
+    stay 4 downbonds on vss and 8 on vss_ps (12 of the sixteen allowed): with the bias on its own
+    ground every row holds at 1.5 and the records at 2 with at least 2.8 dB of OP1dB to spare, and
+    the earlier study of other counts (note 39) found none better at twelve.
+59. **The first CI run of this design crawled** (.ci/run on a clean clone of b582392, stopped after
+    35 minutes: pa_sweep at tt, ss_hot and ff_cold had not finished their 50 ns coarse pass in 24
+    minutes, where sw2 had taken about 10, and 7 of the 35 pa_idle runs took 10-25 minutes against
+    about 1 for the others). Cause: the solver's re-ordering again (notes 25, 49). The first 1.5 ns
+    of pa_sweep at tt (the run's own deck, ngspice alone): 149 s of analysis with both of note 57's
+    networks against 18.5 s with neither (pivrel 0.1, both beside the CI run); on a quieter machine
+    12.3 s with the network at x alone, 11.7 s with the one at g alone, 10.2 s with both at pivrel
+    1e-3 and 113 s with both at pivtol 1e-13; then with both networks and pivrel 1e-3 7.0-7.8 s at
+    all five corners, while pivrel 0.1 took 88 s at ss_hot and 93 s at ff_cold beside them.
+    pa_idle's slow mismatch sample 2: 14.6 s for 0.5 us with pivrel 1e-3, over two minutes with 0.1.
+    The CI run of 8878b8a (.ci/run on a clean clone, rc 0): 47 min 58 s, its children's user CPU
+    time 257.5 minutes; every pa_idle run about a minute. Over the 30 minutes and the 120
+    core-minutes asked of CI: the row op1db_lgnd adds a sixth pa_sweep of about 20 minutes, and
+    pa_sweep is still 20-30 minutes a corner on the per-finger extraction (the faster extraction is
+    the next issue's lever). Fix: pivrel 1e-3 in the sign-off's options (and the study configurations
+    that simulate the extracted core); pivtol stays 1e-20.
+
 ## Records (make targets, not CI)
+
+The design of commit 8878b8a (this design):
+
+- pa_sweep at ff_cold at the trim ends (`signoff sim signoff/piaro.toml pa_sweep --corner ff_cold
+  --at code=0,7 --at lgnd=1`, extracted): code 000 OP1dB 16.47 dBm, PAE 23.93 %, hv 3.481 V, HD2
+  -36.8 dBc; code 111 14.98 dBm, 18.98 %, 3.310 V, -38.3 dBc. Both under the hv limit; code 000
+  over the 3.45 V target by 31 mV, code 111 0.48 points over the PAE limit.
+- pa_sweep and pa_sp with the ground wires scaled 1.5 and 2: note 58.
+- make trim was not run again: the power stage's Iq is unchanged, the driver's is 7.74 mA at tt
+  and mid-code (7.01 mA in c150593's table), see the datasheet's trim section.
 
 The design with the package and the clamp (commit c150593), records made after its CI run:
 
