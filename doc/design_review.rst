@@ -6,9 +6,9 @@ Each finding of the design review (*Piaro — design review of the plan*: DR1-DR
 DR13-DR21 in its section "Review of the first cut", DR22-DR29 in "Review of the extracted design"
 DR30-DR35 in "Review of the revised plan" and DR36-DR38 in "Review of the design in its package")
 and each case of the second review of the plan
-(R2-1, R2-2), with its failing case, its severity, the fix or the reason it stands, and the test or
-run that answers it with its result. Severity is what the finding costs a row of the
-specification: **high**, a binding row fails at some corner; **medium**, a row loses its margin
+(R2-1, R2-2), and the datasheet's finding D1, with its failing case, its severity, the fix or the
+reason it stands, and the test or run that answers it with its result. Severity is what the finding
+costs a row of the specification: **high**, a binding row fails at some corner; **medium**, a row loses its margin
 or the check cannot see it; **low**, a stretch row.
 
 Every figure names its run and is labelled by it: schematic (the first cut), or mixed, pa_power
@@ -817,3 +817,9 @@ section "Results".
        - run H: all 35 pa_idle runs (five corners, 30 samples) converged without the fallback
          (33 by gmin stepping, 2 by Newton); en-low stress lv at most 2.7 mV, hv at most the supply;
          idd_off at most 0.178 uA (ff_hot).
+
+   * - D1 datasheet omits the trim code and iref's standby current
+     - ss_hot, code 000: S21 14.78 dB; en low: iref's 100 uA flows.
+     - medium (gain)
+     - Rows stated at mid-code; "Bias and trim", "Enable low" say both.
+     - code records (datasheet).

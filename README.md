@@ -27,8 +27,9 @@ user's first page: pins, conditions, every row at every corner, the curves, the 
  grounds: vss (input match, M1, bias, divider), vss_ps (the rest from the driver's drain on)
 ```
 
-`.subckt piaro vdd vss vss_ps rfin rfout iref en t2 t1 t0`: iref takes 100 uA from a source at the supply;
-en is a CMOS level (low turns everything off); t2 t1 t0 trim the bias, mid-code 100 untrimmed.
+`.subckt piaro vdd vss vss_ps rfin rfout iref en t2 t1 t0`: iref takes 100 uA from a source at the
+supply; en is a CMOS level (low turns everything off but iref's 100 uA, which still flows into its
+pin to vss); t2 t1 t0 trim the bias, mid-code 100 untrimmed.
 
 ## Blocks
 
@@ -81,8 +82,8 @@ mismatch rows: least..greatest over the samples, or the sigma where the row is a
 
 Corners: tt (1.9 V, 27 C); ss_hot (1.7 V, 105 C, passives wcs); ss_cold (1.7 V, -40 C, bcs);
 ff_cold (2.1 V, -40 C, bcs); ff_hot (2.1 V, 105 C, wcs). Every row of the specification is met at
-every corner, and OP1dB at ss_cold also with every ground wire's inductance scaled 1.5 (the
-package model has no mutual inductance between downbonds). The project's own row vcg_settle (the
+every corner with the trim at mid-code (100), and OP1dB at ss_cold also with every ground wire's
+inductance scaled 1.5 (the package model has no mutual inductance between downbonds). The project's own row vcg_settle (the
 power stage's cascode-gate line within 1 % of its value 20 ns after en rises) is missed at every
 corner and the planted fault ps_gate_undamped is not caught: both stand with their reasons in
 `signoff/pending`, with the parts of the specification not built yet. The ACPR stretch row (model)

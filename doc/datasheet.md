@@ -15,6 +15,9 @@ Runs named below:
 - **Ground-scale records** (pa_sweep and pa_sp with `--at lgnd=1.5` and `2`), the **trim-end runs**
   and **make trim CORNER=tt**: records made outside CI with the commands of the project's Makefile
   and `signoff sim`, named where used.
+- **Code records**: `signoff sim signoff/piaro.toml pa_sp --corner C` with the deck's trim sources
+  set to a code, and `pa_idle --corner ff_hot` with the iref source's current and the iref pin read
+  over the en-low window; a copy of commit bb204a7 with only those deck lines changed, outside CI.
 - **Previous design (commit 1e28abb)**: the plot `model_tt_backoff.png` (make acpr-backoff) was
   made on the design before the package and the clamp and has not been made again. The other plots
   are drawn from the CI run's own run folders (`piaro.sweep`, `piaro.plots corners`,
@@ -46,7 +49,7 @@ pins.
 | rfin | RF input, 50 ohm through its bond wire, AC coupled (1.7 pF) |
 | rfout | RF output into 50 ohm through its bond wire, AC coupled (1.53 pF) |
 | iref | bias reference: 100 uA into the pin from a current source at vdd |
-| en | enable, a CMOS level at vdd: high on; low turns the bias, both cascode gates and the reference off |
+| en | enable, a CMOS level at vdd: high on; low turns the bias, both cascode gates and the reference off, but iref's 100 uA still flows into its pin to vss |
 | t2 t1 t0 | bias trim, CMOS levels at vdd; code 100 (t2 high) is mid-code, untrimmed |
 
 ## Integration
@@ -120,9 +123,9 @@ Corners simulated (the specification's): tt (1.9 V, 27 C, typical passives); ss_
 
 ## Electrical characteristics
 
-CI run, extracted (the model's rows: model, against the same run's transistors). Every row of the
-specification is met; the project's own row vcg_settle is missed (below and `signoff/pending`), and
-the ACPR stretch row at ff_cold and ff_hot.
+CI run, extracted (the model's rows: model, against the same run's transistors), every row with the
+trim at mid-code (100). Every row of the specification is met; the project's own row vcg_settle is
+missed (below and `signoff/pending`), and the ACPR stretch row at ff_cold and ff_hot.
 
 | row | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -225,19 +228,22 @@ signoff/piaro.toml pa_sweep --corner ff_cold --at code=0,7 --at lgnd=1`, working
 
 The specification's Iq window (25.5 to 34.5 mA) holds at mid-code over the corners (29.66 to
 30.36 mA) and 30 mismatch samples (29.13 to 30.90 mA), CI run: the trim is there to move Iq, not to
-bring it into the window. The clamp on the power stage's cascode gate takes its reference ahead of
-the trim legs, so a trim code does not move it.
+bring it into the window. Codes under mid-code lower the small-signal gain: at ss_hot codes 000 and
+001 fall under the specification's 16 dB (S21 14.78 and 15.77 dB; 16.68 dB at 010), and code 000
+holds it at the other corners, 16.52 dB at ff_hot (code records). The clamp on the power stage's
+cascode gate takes its reference ahead of the trim legs, so a trim code does not move it.
 
 ## Enable low
 
 With en low the bias, both cascode-gate lines and the reference's diode node are pulled to vss, and
 every inner node of the bias and of the clamp is held at a rail (CI run, pa_idle's en-low phase,
-extracted): the supply current is at most 0.178 uA (ff_hot; at most 0.013 uA at the other
-corners). No sg13_lv device sees more than 2.7 mV and no sg13_hv device more than the supply, at
-the five corners. The operating point of that state is a DC solution at every corner and in every
+extracted): the vdd pin's current is at most 0.178 uA (ff_hot; at most 0.013 uA at the other
+corners). iref's 100 uA still flows into its pin to vss while its source is on, so the board's
+supply gives 100.18 uA at ff_hot (code records; the pin at 24 mV). No sg13_lv device sees more than
+2.7 mV and no sg13_hv device more than the supply, at the five corners. The operating point of that state is a DC solution at every corner and in every
 mismatch sample (pa_idle refuses a run whose operating point ngspice reached only by its transient
-fallback; 33 of the 35 runs converged by gmin stepping, 2 by Newton). The plan's limit for this
-state is 20 uA (not a row of the specification).
+fallback; 33 of the 35 runs converged by gmin stepping, 2 by Newton). The plan's limit for the vdd
+pin in this state is 20 uA (not a row of the specification).
 
 ## The envelope model
 
