@@ -8,8 +8,8 @@ DR30-DR35 in "Review of the revised plan" and DR36-DR38 in "Review of the design
 and each case of the second review of the plan
 (R2-1, R2-2), and the datasheet's finding D1, with its failing case, its severity, the fix or the
 reason it stands, and the test or run that answers it with its result. Severity is what the finding
-costs a row of the specification: **high**, a binding row fails at some corner; **medium**, a row loses its margin
-or the check cannot see it; **low**, a stretch row.
+costs a row of the specification: **high**, a binding row fails at some corner; **medium**, a row
+loses its margin or the check cannot see it; **low**, a stretch row.
 
 Every figure names its run and is labelled by it: schematic (the first cut), or mixed, pa_power
 extracted (C only) with its straps' resistance (``pa_power_r``) and the other cells schematic with

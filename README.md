@@ -80,22 +80,22 @@ mismatch rows: least..greatest over the samples, or the sigma where the row is a
 | model's OP1dB against the transistors', dB (<= 1; model) | 0.01305 | 0.104 | 0.0377 | 0.08982 | 0.04544 |
 | ACPR at 3 dB back-off, dBc (<= -30, stretch; model) | -30.12 | -31.24 | -32.2 | -29.05 | -29.42 |
 
-Corners: tt (1.9 V, 27 C); ss_hot (1.7 V, 105 C, passives wcs); ss_cold (1.7 V, -40 C, bcs);
-ff_cold (2.1 V, -40 C, bcs); ff_hot (2.1 V, 105 C, wcs). Every row of the specification is met at
-every corner with the trim at mid-code (100), and OP1dB at ss_cold also with every ground wire's
-inductance scaled 1.5 (the package model has no mutual inductance between downbonds). The project's own row vcg_settle (the
-power stage's cascode-gate line within 1 % of its value 20 ns after en rises) is missed at every
-corner and the planted fault ps_gate_undamped is not caught: both stand with their reasons in
-`signoff/pending`, with the parts of the specification not built yet. The ACPR stretch row (model)
-is missed at ff_cold and ff_hot by 0.6-1 dB: the memoryless model of a driver that now expands
-(on the pending list; the model with memory is a later issue). The drawn power stage alone, `signoff run
-signoff/pa_power.toml` in the same CI run: SIGNOFF PASS (drc, lvs, pex, the replica's ratio at the
-five corners). The answer to each finding of the design review is in the review table,
-`doc/design_review.rst`; failures, the sizing and package studies, the clamp, the crossing runs,
-the ground-scale records and the attempts at missed rows are in `doc/design-notes.md`. The
-datasheet, `doc/datasheet.md`, holds every row with the curves, the integration (package, pads,
-downbonds, the ground-scale figures) and the absolute maximum ratings, the trim table and the
-en-low state, each plot naming the run that drew it.
+Corners: tt (1.9 V, 27 C); ss_hot (1.7 V, 105 C, passives wcs); ss_cold (1.7 V, -40 C, bcs); ff_cold
+(2.1 V, -40 C, bcs); ff_hot (2.1 V, 105 C, wcs). Every row of the specification is met at every
+corner with the trim at mid-code (100), and OP1dB at ss_cold also with every ground wire's
+inductance scaled 1.5 (the package model has no mutual inductance between downbonds). The project's
+own row vcg_settle (the power stage's cascode-gate line within 1 % of its value 20 ns after en
+rises) is missed at every corner and the planted fault ps_gate_undamped is not caught: both stand
+with their reasons in `signoff/pending`, with the parts of the specification not built yet. The ACPR
+stretch row (model) is missed at ff_cold and ff_hot by 0.6-1 dB: the memoryless model of a driver
+that now expands (on the pending list; the model with memory is a later issue). The drawn power
+stage alone, `signoff run signoff/pa_power.toml` in the same CI run: SIGNOFF PASS (drc, lvs, pex,
+the replica's ratio at the five corners). The answer to each finding of the design review is in the
+review table, `doc/design_review.rst`; failures, the sizing and package studies, the clamp, the
+crossing runs, the ground-scale records and the attempts at missed rows are in
+`doc/design-notes.md`. The datasheet, `doc/datasheet.md`, holds every row with the curves, the
+integration (package, pads, downbonds, the ground-scale figures) and the absolute maximum ratings,
+the trim table and the en-low state, each plot naming the run that drew it.
 
 ## Set-up
 

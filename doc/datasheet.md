@@ -17,7 +17,8 @@ Runs named below:
   and `signoff sim`, named where used.
 - **Code records**: `signoff sim signoff/piaro.toml pa_sp --corner C` with the deck's trim sources
   set to a code, and `pa_idle --corner ff_hot` with the iref source's current and the iref pin read
-  over the en-low window; a copy of commit bb204a7 with only those deck lines changed, outside CI.
+  over the en-low window; a copy of commit bb204a7 with only those deck lines changed or added,
+  outside CI.
 - **Previous design (commit 1e28abb)**: the plot `model_tt_backoff.png` (make acpr-backoff) was
   made on the design before the package and the clamp and has not been made again. The other plots
   are drawn from the CI run's own run folders (`piaro.sweep`, `piaro.plots corners`,
@@ -240,10 +241,11 @@ every inner node of the bias and of the clamp is held at a rail (CI run, pa_idle
 extracted): the vdd pin's current is at most 0.178 uA (ff_hot; at most 0.013 uA at the other
 corners). iref's 100 uA still flows into its pin to vss while its source is on, so the board's
 supply gives 100.18 uA at ff_hot (code records; the pin at 24 mV). No sg13_lv device sees more than
-2.7 mV and no sg13_hv device more than the supply, at the five corners. The operating point of that state is a DC solution at every corner and in every
-mismatch sample (pa_idle refuses a run whose operating point ngspice reached only by its transient
-fallback; 33 of the 35 runs converged by gmin stepping, 2 by Newton). The plan's limit for the vdd
-pin in this state is 20 uA (not a row of the specification).
+2.7 mV and no sg13_hv device more than the supply, at the five corners. The operating point of that
+state is a DC solution at every corner and in every mismatch sample (pa_idle refuses a run whose
+operating point ngspice reached only by its transient fallback; 33 of the 35 runs converged by gmin
+stepping, 2 by Newton). The plan's limit for the vdd pin in this state is 20 uA (not a row of the
+specification).
 
 ## The envelope model
 
