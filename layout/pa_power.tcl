@@ -12,7 +12,9 @@
 #
 # Column, bottom to top:
 #   g line (Metal1-3) | rg line (Metal2) | M3 gate contacts | M3 unit | substrate tie | M4 unit |
-#   vcg line (Metal1-3) | rd line (Metal4)
+#   vcg line (Metal1-3) | rd line (Metal4) | substrate tie
+# Both ties run the whole row, so every part of the units' N+ Activ is within 20 um of one (LU.b):
+# the top of an M4 unit lies 21.2 um from the lower tie alone.
 # Metal2 stripes of the kit's generator on every source/drain; Metal3 bands over them: vss over
 # the M3 unit's lower half, the mid plate from its upper half to the M4 unit's lower half, d over
 # the M4 unit's upper half. vss runs on Metal4, Metal5, TopMetal1 and TopMetal2 over the lower
@@ -41,6 +43,7 @@ set w_vcg  5.0     ;# vcg line, Metal1+2+3: M4's gate carries about half its dra
 set w_mid  3.0     ;# mid line, Metal4: ties the units' mid plates (only their mismatch flows)
 set w_rmid 1.0     ;# rmid line, Metal4: ties the replica's mid plates
 set w_rd   1.0     ;# rd line, Metal4: the replica's drain (2.5 mA)
+set w_tie  1.0     ;# upper tie's strap, Metal1+2+3: reaches vss at the dummy columns (no current)
 set gap    0.6     ;# between unrelated metal lines (Mn.f for lines over 10 um wide)
 set colgap 1.2     ;# between the diffusions of neighbouring M4 units
 # Sheet resistance at 27 C (mohm/sq) and TC1 (ppm/K), SG13G2_os_process_spec Rev. 1.2, 2.13;
@@ -151,6 +154,10 @@ set yv0   [expr {$D4hi + 0.17}]                ;# vcg line's Metal1 (0.24 from t
 set yv1   [expr {$yv0 + $w_vcg}]
 set yrd0  [expr {$yv1 + 1.0}]
 set yrd1  [expr {$yrd0 + $w_rd}]
+set yt0   [expr {$yrd1 + $gap}]                ;# upper tie's strap
+set yt1   [expr {$yt0 + $w_tie}]
+set ytt0  [expr {$yt0 + 0.28}]                 ;# upper substrate tie (pSD Activ), row long
+set ytt1  [expr {$ytt0 + 0.44}]
 set yvss1 [expr {$D3c - 0.3}]                  ;# top of the vss straps
 set yd0   [expr {$D4c + 0.3}]                  ;# bottom of the d straps
 set ymid0 [expr {$D3c + 0.3}]
@@ -195,14 +202,15 @@ for {set i 0} {$i < $ncol} {incr i} {
     }
 
     if {$kind eq "D"} {
-        # Dummy: both units' stripes and gates on one Metal3 plate, down to the vss straps.
+        # Dummy: both units' stripes and gates on one Metal3 plate, down to the vss straps and up
+        # to the upper tie.
         rect m2 [expr {$x - $e3 + 0.1}] $ypad [expr {$x + $e3 - 0.1}] $yc3
-        rect m1 [expr {$x - $e4}] $yv0 [expr {$x + $e4}] $yv1
-        rect m2 [expr {$x - $e4}] [expr {$D4hi + 0.21}] [expr {$x + $e4}] $yv1
-        rect m3 [expr {$x - $e4}] $ypad [expr {$x + $e4}] $yv1
-        rect m4 [expr {$x - $e4}] $yg0 [expr {$x + $e4}] $yv1
-        rect via1 [expr {$x - $e4 + 0.1}] [expr {$D4hi + 0.6}] [expr {$x + $e4 - 0.1}] [expr {$yv1 - 0.1}]
-        rect via2 [expr {$x - $e4 + 0.1}] [expr {$D4hi + 0.45}] [expr {$x + $e4 - 0.1}] [expr {$yv1 - 0.1}]
+        rect m1 [expr {$x - $e4}] $yv0 [expr {$x + $e4}] $yt1
+        rect m2 [expr {$x - $e4}] [expr {$D4hi + 0.21}] [expr {$x + $e4}] $yt1
+        rect m3 [expr {$x - $e4}] $ypad [expr {$x + $e4}] $yt1
+        rect m4 [expr {$x - $e4}] $yg0 [expr {$x + $e4}] $yt1
+        rect via1 [expr {$x - $e4 + 0.1}] [expr {$D4hi + 0.6}] [expr {$x + $e4 - 0.1}] [expr {$yt1 - 0.1}]
+        rect via2 [expr {$x - $e4 + 0.1}] [expr {$D4hi + 0.45}] [expr {$x + $e4 - 0.1}] [expr {$yt1 - 0.1}]
         rect via2 [expr {$x - $e3 + 0.2}] [expr {$ypad + 0.06}] [expr {$x + $e3 - 0.2}] [expr {$ypad + 0.34}]
         foreach s [stripes $m3_nf $pitch3 0] {
             rect via2 [expr {$x + $s - 0.1}] [expr {$D3lo + 0.3}] [expr {$x + $s + 0.1}] [expr {$D3hi - 0.3}]
@@ -213,7 +221,7 @@ for {set i 0} {$i < $ncol} {incr i} {
         foreach s [concat [stripes $m4_nf $pitch4 0] [stripes $m4_nf $pitch4 1]] {
             rect via2 [expr {$x + $s - 0.1}] [expr {$D4lo + 0.3}] [expr {$x + $s + 0.1}] [expr {$D4hi - 0.3}]
         }
-        rect via3 [expr {$x - $e4 + 0.1}] [expr {$ypad + 0.1}] [expr {$x + $e4 - 0.1}] [expr {$yv1 - 0.1}]
+        rect via3 [expr {$x - $e4 + 0.1}] [expr {$ypad + 0.1}] [expr {$x + $e4 - 0.1}] [expr {$yt1 - 0.1}]
         continue
     }
 
@@ -274,6 +282,14 @@ lassign $ax a0 a1
 rect psd $a0 $ytap0 $a1 $ytap1
 rect m1 $a0 $ytap0 $a1 $ytap1
 rect psc [expr {$a0 + 0.1}] [expr {$ytap0 + 0.14}] [expr {$a1 - 0.1}] [expr {$ytap1 - 0.14}]
+# upper substrate tie over the whole row, its strap joined to the dummy columns' vss stacks
+rect psd $a0 $ytt0 $a1 $ytt1
+rect psc [expr {$a0 + 0.1}] [expr {$ytt0 + 0.14}] [expr {$a1 - 0.1}] [expr {$ytt1 - 0.14}]
+rect m1 $a0 $yt0 $a1 $yt1
+rect m2 $a0 $yt0 $a1 $yt1
+rect m3 $a0 $yt0 $a1 $yt1
+rect via1 [expr {$a0 + 0.1}] [expr {$yt0 + 0.1}] [expr {$a1 - 0.1}] [expr {$yt1 - 0.1}]
+rect via2 [expr {$a0 + 0.1}] [expr {$yt0 + 0.1}] [expr {$a1 - 0.1}] [expr {$yt1 - 0.1}]
 # g: Metal1+2+3 with Via1 and Via2 along it
 rect m1 $u0 $yg0 $u1 $yg1
 rect m2 $u0 $yg0 $u1 $yg1

@@ -1,5 +1,6 @@
 # The drawn power stage (included by the top Makefile).
-#   make layout        layout/pa_power.tcl in Magic: build/layout/pa_power.gds and pa_power_straps.spice
+#   make layout        layout/pa_power.tcl in Magic: build/layout/pa_power.gds and pa_power_straps.spice;
+#                      then layout/check_ties.py (every part of the N+ Activ within 20 um of a tie)
 #   make lvs           the layout, then signoff's drc and lvs (Magic and Netgen; KLayout's deck)
 #   make pex           the layout, then signoff's pex (the C-only netlist that the benches simulate)
 #   make straps        refresh the committed spice/pa_power_straps.spice from the layout's
@@ -17,6 +18,7 @@ layout:
 	rm -f $(LAYOUT_OUT)/pa_power.gds $(LAYOUT_OUT)/pa_power_straps.spice
 	PA_POWER_OUT=$(LAYOUT_OUT) magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/pa_power.tcl </dev/null
 	test -s $(LAYOUT_OUT)/pa_power.gds && test -s $(LAYOUT_OUT)/pa_power_straps.spice
+	klayout -b -r layout/check_ties.py -rd gds=$(LAYOUT_OUT)/pa_power.gds
 
 lvs: layout
 	signoff run signoff/pa_power.toml --only drc,lvs

@@ -109,7 +109,9 @@ Both bring their own Python packages (`requirements.txt`, into build/venv). Furt
 `make sweep` (the power sweep from -30 dBm of input past compression: CSV in build/, PNG in
 doc/plots/), `make stab` (S-parameters and Mu, CSV and PNG), `make netlists` (leaf cells from
 xschem into spice/cells/, and the stress-scan node list of the benches), `make layout` (the drawn
-power stage into build/layout/), `make lvs pex` (its drc, lvs and extraction:
+power stage into build/layout/, then `layout/check_ties.py`: every part of its N+ Activ within 20 um
+of a substrate tie, the kit's rule LU.b, which the kit's KLayout deck that signoff's drc runs judges
+only by whole shapes), `make lvs pex` (its drc, lvs and extraction:
 `signoff run signoff/pa_power.toml`), `make straps`, `make layout-plot`, `make build` (the
 netlists and the drawn power stage into build/, as CI builds them) and `make study` (the power
 stage in its package with vcg_ps stepped, its table and window, not CI), `make crossing` (each
@@ -142,7 +144,7 @@ CI prints: it is not a sign-off.
 `benches/` ngspice decks (pa_sweep, pa_sp, pa_idle, bias_loop, pa_ac, model_steps for the model
 bench, cgdiv_check for the divider, pa_power_ratio for the drawn cell); `model/` the Verilog-A
 envelope model; `piaro/` Python measurement (tones, sweep, stability, stress scan, idle, the
-envelope fit, QPSK and ACPR, the model bench); `layout/` the drawn power stage (Magic Tcl) and its plot; `study/` the sizing
+envelope fit, QPSK and ACPR, the model bench); `layout/` the drawn power stage (Magic Tcl), its latch-up tie check and its plot; `study/` the sizing
 and divider studies (not CI); `signoff/` configurations, locked limits and pending list; `tests/`
 (cases/, faults/); `doc/` datasheet, design notes, review table (`doc/design_review.rst`), plots; `tools/`
 netlister and the results table.
