@@ -198,9 +198,13 @@ by 0.95 dB at ff_cold and 0.58 dB at ff_hot.
 
   ![QPSK spectrum at tt](plots/model_tt_acpr.png)
 
-- The drawn power stage and its replica (layout, make layout-plot): `plots/pa_power_layout.png`,
-  a row of 26 columns (22 power units, 2 replica units at mirrored places, a dummy at each end),
-  10885 um2 (signoff run signoff/pa_power.toml).
+- The drawn power stage and its replica (layout, make layout-plot on commit cf566ef):
+  `plots/pa_power_layout.png`, a row of 26 columns (22 power units, 2 replica units at mirrored
+  places, a dummy at each end), 254.1 x 44.4 um, 11291 um2 (signoff run signoff/pa_power.toml
+  --only drc,lvs,pex on commit cf566ef). Two substrate ties run the length of the row, one between
+  the M3 and M4 units and one above the rd line, so every part of the N+ Activ is within 20 um of a
+  tie (the kit's rule LU.b; the farthest part lies 14.6 um from one; `make layout` checks each part
+  with layout/check_ties.py).
 
   ![the drawn power stage](plots/pa_power_layout.png)
 
