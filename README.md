@@ -49,7 +49,11 @@ Run: `signoff run signoff/piaro.toml -j 12`, made by `.ci/run` on a clean clone 
 extraction, C only) with its straps' resistance at its ports; pa_driver, pa_bias and pa_cgdiv from
 their schematics with estimated wire loads. Every bench places the chip in its package
 (`spice/package.spice`). Printed by `python3 tools/results_table.py` from the run's values.csv (the
-mismatch rows: least..greatest over the samples, or the sigma where the row is a sigma).
+mismatch rows: least..greatest over the samples, or the sigma where the row is a sigma). The CI run
+of commit 32d8421 (2026-12-25, rc 0 in 103 min 6 s and 522.5 minutes of user CPU time on a slower
+machine, same verdicts), after the drawn power stage gained its second substrate tie, gave every
+row within one unit of the table's last digit, but the bias loop's margin 0.03-0.04 degrees lower,
+vcg_settle up to 0.25 ns longer (79.56 ns at ss_cold) and the model's OP1dB error within 0.0004 dB.
 
 | row | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|

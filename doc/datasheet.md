@@ -12,6 +12,12 @@ Runs named below:
   planted faults, and OP1dB at ss_cold with the ground wires scaled 1.5; every bench with the chip
   in its package) and `signoff run signoff/pa_power.toml -j 3`. Its figures are
   `build/signoff/piaro/spec/values.csv` and the post logs of that clone.
+- **CI run of 32d8421**: `.ci/run` on a clean clone of commit 32d8421 (2026-12-25; rc 0 in 103 min
+  6 s, its user CPU time 522.5 minutes, on a machine that ran pa_sp at tt in 22.6 s against about
+  7 s before), on the drawn power stage with its second substrate tie: the same verdicts, and
+  every row within one unit of the tables' last digit but the bias loop's margin (0.03-0.04
+  degrees lower), vcg_settle (up to 0.25 ns longer, 79.56 ns at ss_cold) and the model's OP1dB
+  error (within 0.0004 dB). The tables and plots below are the CI run's.
 - **Ground-scale records** (pa_sweep and pa_sp with `--at lgnd=1.5` and `2`), the **trim-end runs**
   and **make trim CORNER=tt**: records made outside CI with the commands of the project's Makefile
   and `signoff sim`, named where used.
