@@ -1,6 +1,6 @@
 """The latch-up tie check of the drawn power stage (layout/check_ties.py): it catches a layout
 whose upper substrate tie is missing (tests/faults/layout_no_upper_tie.patch, planted in a copy of
-the layout script). The layout as built is judged by the same check in `make layout`."""
+the layout script), so that `make layout` stops."""
 
 import os
 import shutil
@@ -12,24 +12,21 @@ PATCH = ROOT / "tests" / "faults" / "layout_no_upper_tie.patch"
 
 
 def run(cmd, cwd, env=None):
-    return subprocess.run(cmd, cwd=cwd, env=env, capture_output=True, text=True, timeout=300)
+    with open(os.devnull) as null:
+        return subprocess.run(cmd, cwd=cwd, env=env, stdin=null, capture_output=True, text=True,
+                              timeout=300)
 
 
 def test_a_missing_upper_tie_is_caught(tmp_path):
     shutil.copytree(ROOT / "layout", tmp_path / "layout")
     r = run(["patch", "-p1", "-i", str(PATCH)], tmp_path)
     assert r.returncode == 0, r.stdout + r.stderr
-    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
     out = tmp_path / "out"
-    env = dict(os.environ, PA_POWER_OUT=str(out))
-    with open(os.devnull) as null:
-        r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "layout/pa_power.tcl"],
-                           cwd=tmp_path, env=env, stdin=null, capture_output=True, text=True,
-                           timeout=300)
-    gds = out / "pa_power.gds"
-    assert gds.stat().st_size > 0, r.stdout + r.stderr
-    r = run(["klayout", "-b", "-r", str(ROOT / "layout" / "check_ties.py"), "-rd", f"gds={gds}"],
-            tmp_path)
-    assert r.returncode == 1, r.stdout + r.stderr
+    env = dict(os.environ)
+    env.setdefault("PDK_ROOT", "/opt/pdk")
+    r = run(["make", "-s", "-f", str(ROOT / "mk" / "layout.mk"), "layout", f"LAYOUT_OUT={out}"],
+            tmp_path, env)
+    assert (out / "pa_power.gds").stat().st_size > 0, r.stdout + r.stderr
+    assert r.returncode != 0, r.stdout + r.stderr
     assert r.stdout.count("LU.b: N+ Activ") == 26, r.stdout
     assert ": 26 of 52 N+ Activ shapes" in r.stdout, r.stdout
